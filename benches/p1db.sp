@@ -1,0 +1,36 @@
+* p1db.sp  input 1 dB compression at 5.25 GHz in one stepped transient
+* ----------------------------------------------------------------------------
+
+.include ../netlist/lna.sp
+
+* source EMF amplitude for an available power of p dBm from 50 ohm
+.func emf(p) {sqrt(8*50*1e-3*pow(10, p/10))}
+
+* supply and reference
+vsup vdd 0 {vdd}
+iref vdd iref 200u
+
+* thirteen levels from -30 to -18 dBm, 6 ns each, 100 ps between levels
+vamp amp 0 pwl(
++ 0 {emf(-30)}  6n {emf(-30)}  6.1n {emf(-29)}  12n {emf(-29)}  12.1n {emf(-28)}
++ 18n {emf(-28)}  18.1n {emf(-27)}  24n {emf(-27)}  24.1n {emf(-26)}
++ 30n {emf(-26)}  30.1n {emf(-25)}  36n {emf(-25)}  36.1n {emf(-24)}
++ 42n {emf(-24)}  42.1n {emf(-23)}  48n {emf(-23)}  48.1n {emf(-22)}
++ 54n {emf(-22)}  54.1n {emf(-21)}  60n {emf(-21)}  60.1n {emf(-20)}
++ 66n {emf(-20)}  66.1n {emf(-19)}  72n {emf(-19)}  72.1n {emf(-18)} )
+bsig src 0 v = v(amp) * sin(2 * pi * 5.25e9 * time)
+rsrc src rfin 50
+
+xdut rfin rfout vdd 0 iref lna
+rload rfout 0 50
+cload rfout 0 50f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rfout) v(xdut.drain) v(xdut.xcore.mid)
+tran 4p 78n 0 4p
+wrdata p1db.txt v(rfout) v(xdut.drain) v(xdut.xcore.mid)
+.endc
+.end

@@ -1,0 +1,152 @@
+# ----------------------------------------------------------------------------
+# budget.py  noise figure shared among the amplifier's blocks
+# ----------------------------------------------------------------------------
+"""Noise budget at 5.25 GHz from the device contributions that
+benches/budget.sp writes.
+
+Each output contribution is referred to the input with the bench's own gain,
+inoise / onoise, and expressed as its share of F - 1 for a 50 ohm source at
+290 K. The shares add up to F - 1 because the bench's source and load are
+noiseless; a sum more than 2 % off fails. Prints one "name = number" line a
+figure."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lna.data import MeasurementError, read_wrdata
+from lna.noise import BOLTZMANN, R_SOURCE_OHM, T0_K
+from lna.sparams import F0_HZ
+
+# sweep of benches/budget.sp
+SWEEP_START_HZ = 5.15e9
+SWEEP_STOP_HZ = 5.35e9
+SWEEP_POINTS = 3
+
+# onoise_spectrum is the power sum of the device totals: a gap means the deck
+# left a device out
+SUM_TOLERANCE_PCT = 2.0
+
+DEVICE_PREFIX = "onoise_"
+TOTALS = ("inoise_spectrum", "onoise_spectrum")
+
+# blocks by instance path
+GROUPS = (
+    ("lg_series", ("xdut", "xlg", "r1")),
+    ("lg_rfin_sub", ("xdut", "xlg", "rsa")),
+    ("lg_gate_sub", ("xdut", "xlg", "rsb")),
+    ("m1", ("xdut", "xcore", "xm1")),
+    ("m2", ("xdut", "xcore", "xm2")),
+    ("tank", ("xdut", "xld")),
+    ("tank", ("xdut", "xcore", "xc1")),
+    ("tank", ("xdut", "xcore", "xc2")),
+    ("bias", ("xdut", "xcore", "xrb")),
+    ("bias", ("xdut", "xcore", "xmb")),
+    ("bias", ("xdut", "xcore", "xcb")),
+)
+OTHER = "other"
+GROUP_NAMES = tuple(dict.fromkeys([name for name, _ in GROUPS] + [OTHER]))
+
+
+def instance_path(device):
+    """Hierarchy of a flattened ngspice device name.
+
+    ngspice names a device inside subcircuits by its element letter, then the
+    path: r.xdut.xlg.rsa is rsa of xlg of xdut."""
+    parts = device.lower().split(".")
+    if len(parts) > 1 and len(parts[0]) == 1:
+        parts = parts[1:]
+    return tuple(parts)
+
+
+def group_of(device):
+    path = instance_path(device)
+    for name, prefix in GROUPS:
+        if path[:len(prefix)] == prefix:
+            return name
+    return OTHER
+
+
+def device_columns(path):
+    """Names of the device columns in the header of a wrdata file."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path}: empty")
+    header = lines[0].split()
+    devices = [name for name in header[1:] if name.startswith(DEVICE_PREFIX) and name not in TOTALS]
+    if not devices:
+        raise MeasurementError(f"{path}: no device noise columns ({DEVICE_PREFIX}DEVICE)")
+    repeated = sorted({name for name in devices if devices.count(name) > 1})
+    if repeated:
+        raise MeasurementError(f"{path}: column {', '.join(repeated)} appears twice")
+    # no device counted twice
+    for name in devices:
+        generators = [other for other in devices if other.startswith(name + "_")]
+        if generators:
+            raise MeasurementError(f"{path}: {generators[0]} is a generator of {name}, counted twice")
+    return devices
+
+
+def read(path):
+    """Frequencies, inoise and onoise densities, and the device contributions by name."""
+    devices = device_columns(path)
+    freq, values = read_wrdata(path, list(TOTALS) + devices)
+    expected = np.linspace(SWEEP_START_HZ, SWEEP_STOP_HZ, SWEEP_POINTS)
+    if freq.shape != expected.shape or not np.allclose(freq, expected, rtol=1e-9, atol=1.0):
+        raise MeasurementError(f"{path}: frequencies are not the bench's sweep of {SWEEP_POINTS} points")
+    if np.any(values < 0):
+        raise MeasurementError(f"{path}: a noise density is negative")
+    if np.any(values[:, 1] <= 0):
+        raise MeasurementError(f"{path}: output noise is zero, the gain is unknown")
+    contributions = {name[len(DEVICE_PREFIX):]: values[:, 2 + index] for index, name in enumerate(devices)}
+    return freq, values[:, 0], values[:, 1], contributions
+
+
+def figures(freq, inoise, onoise, contributions, f_hz=F0_HZ):
+    """Shares of F - 1 at f_hz by block, their sum, and the total from inoise.
+
+    The first match in GROUPS wins; a device that matches none is other."""
+    points = np.flatnonzero(np.isclose(freq, f_hz, rtol=0, atol=1.0))
+    if points.size != 1:
+        raise MeasurementError(f"no point at {f_hz:.6g} Hz")
+    point = points[0]
+    source = 4 * BOLTZMANN * T0_K * R_SOURCE_OHM
+    # densities in V/sqrt(Hz)
+    to_input = (inoise[point] / onoise[point]) ** 2 / source
+    shares = dict.fromkeys(GROUP_NAMES, 0.0)
+    for device, density in contributions.items():
+        shares[group_of(device)] += float(density[point] ** 2 * to_input)
+    total = float(inoise[point] ** 2 / source)
+    if total <= 0:
+        raise MeasurementError("input-referred noise is zero")
+    result = {f"{name}_f1": value for name, value in shares.items()}
+    result["sum_f1"] = sum(shares.values())
+    result["total_f1"] = total
+    result["sum_error_pct"] = 100 * (result["sum_f1"] - total) / total
+    result["nf_db"] = float(10 * np.log10(1 + total))
+    if abs(result["sum_error_pct"]) > SUM_TOLERANCE_PCT:
+        raise MeasurementError(f"the devices add up to {result['sum_error_pct']:+.3g} % of the total noise, "
+                               f"more than {SUM_TOLERANCE_PCT:g} %: a device is missing from the file")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/budget.txt)")
+    args = parser.parse_args(argv)
+    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "budget.txt")
+    try:
+        result = figures(*read(path))
+    except (MeasurementError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,77 @@
+# ----------------------------------------------------------------------------
+# noise.py  noise figure referred to a 290 K source
+# ----------------------------------------------------------------------------
+"""Noise figure from the input-referred density that benches/noise.sp writes.
+
+The bench's source and load resistors are noiseless, so the density S holds
+the amplifier's own noise only. It is referred to a 50 ohm source at 290 K,
+whatever the die temperature: F = 1 + S / (4 k T0 Rs)."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from lna.data import MeasurementError, read_wrdata
+from lna.sparams import BAND_HZ, F0_HZ
+
+BOLTZMANN = 1.380649e-23
+T0_K = 290.0
+R_SOURCE_OHM = 50.0
+
+# sweep of benches/noise.sp
+SWEEP_START_HZ = 5.15e9
+SWEEP_STOP_HZ = 5.35e9
+SWEEP_POINTS = 21
+
+
+def noise_factor(density_v2_hz, r_source=R_SOURCE_OHM):
+    density = np.asarray(density_v2_hz, dtype=float)
+    if np.any(~np.isfinite(density)) or np.any(density < 0):
+        raise MeasurementError("input-referred noise density is negative or not finite")
+    return 1 + density / (4 * BOLTZMANN * T0_K * r_source)
+
+
+def nf_db(density_v2_hz, r_source=R_SOURCE_OHM):
+    return 10 * np.log10(noise_factor(density_v2_hz, r_source))
+
+
+def read_density(path):
+    freq, values = read_wrdata(path, ["inoise_spectrum"])
+    expected = np.linspace(SWEEP_START_HZ, SWEEP_STOP_HZ, SWEEP_POINTS)
+    if freq.shape != expected.shape or not np.allclose(freq, expected, rtol=1e-9, atol=1.0):
+        raise MeasurementError(f"{path}: frequencies are not the bench's sweep of {SWEEP_POINTS} points")
+    # ngspice writes inoise_spectrum as a density in V/sqrt(Hz)
+    if np.any(values[:, 0] < 0):
+        raise MeasurementError(f"{path}: a negative noise density")
+    return freq, values[:, 0] ** 2
+
+
+def figures(freq, density):
+    band = (freq >= BAND_HZ[0] - 1.0) & (freq <= BAND_HZ[1] + 1.0)
+    nf = nf_db(density)
+    f0 = np.argmin(np.abs(freq - F0_HZ))
+    return {
+        "nf_max_db": float(np.max(nf[band])),
+        "nf_f0_db": float(nf[f0]),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/inoise.txt)")
+    args = parser.parse_args(argv)
+    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "inoise.txt")
+    try:
+        result = figures(*read_density(path))
+    except (MeasurementError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

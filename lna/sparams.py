@@ -1,0 +1,120 @@
+# ----------------------------------------------------------------------------
+# sparams.py  S-parameter figures from the bench's Touchstone file
+# ----------------------------------------------------------------------------
+"""Reads the Touchstone file of benches/sparams.sp with scikit-rf and prints
+the band and stability figures as "name = number"."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lna.data import MeasurementError
+
+# sweep of benches/sparams.sp: the file must hold exactly these points
+SWEEP_START_HZ = 0.1e9
+SWEEP_STOP_HZ = 20e9
+SWEEP_POINTS = 1991
+
+BAND_HZ = (5.15e9, 5.35e9)
+F0_HZ = 5.25e9
+
+
+def sweep():
+    return np.linspace(SWEEP_START_HZ, SWEEP_STOP_HZ, SWEEP_POINTS)
+
+
+def check_rows(path):
+    """Every data row of a two-port Touchstone v1 file holds nine numbers.
+
+    scikit-rf reads a file cut inside a row without complaint, so the rows are
+    counted here first."""
+    text = Path(path).read_text()
+    if not text.endswith("\n"):
+        raise MeasurementError(f"{path}: the last row is cut short (no newline at the end)")
+    rows = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        text = line.split("!", 1)[0].strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split()
+        if len(fields) != 9:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, a two-port row has 9")
+        try:
+            [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from None
+        rows += 1
+    if rows == 0:
+        raise MeasurementError(f"{path}: no data rows")
+    return rows
+
+
+def read(path, expected_hz=None):
+    """Frequencies in Hz and the 2x2 S matrices, checked against the sweep."""
+    import skrf
+
+    check_rows(path)
+    network = skrf.Network(str(path))
+    if network.nports != 2:
+        raise MeasurementError(f"{path}: {network.nports} ports, expected 2")
+    freq = np.asarray(network.f, dtype=float)
+    expected = sweep() if expected_hz is None else np.asarray(expected_hz, dtype=float)
+    if freq.shape != expected.shape:
+        raise MeasurementError(f"{path}: {freq.size} frequencies, the sweep has {expected.size}")
+    if not np.allclose(freq, expected, rtol=1e-9, atol=1.0):
+        worst = np.argmax(np.abs(freq - expected))
+        raise MeasurementError(f"{path}: frequency {freq[worst]:.6g} Hz where the sweep has {expected[worst]:.6g} Hz")
+    if network.z0.size and not np.allclose(network.z0, 50.0):
+        raise MeasurementError(f"{path}: reference impedance is not 50 ohm")
+    return freq, np.asarray(network.s)
+
+
+def rollett_k(s):
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+
+
+def db(x):
+    return 20 * np.log10(np.abs(x))
+
+
+def figures(freq, s):
+    band = (freq >= BAND_HZ[0] - 1.0) & (freq <= BAND_HZ[1] + 1.0)
+    if np.count_nonzero(band) < 2:
+        raise MeasurementError("fewer than two points in the band")
+    if not np.all(np.isfinite(s)):
+        raise MeasurementError("S-parameters hold a value that is not finite")
+    f0 = np.argmin(np.abs(freq - F0_HZ))
+    k = rollett_k(s)
+    return {
+        "s21_min_db": float(np.min(db(s[band, 1, 0]))),
+        "s11_max_db": float(np.max(db(s[band, 0, 0]))),
+        "s12_max_db": float(np.max(db(s[band, 0, 1]))),
+        "s22_max_db": float(np.max(db(s[band, 1, 1]))),
+        "s21_f0_db": float(db(s[f0, 1, 0])),
+        "k_min": float(np.min(k)),
+        "k_min_ghz": float(freq[np.argmin(k)] / 1e9),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file", nargs="?", help="Touchstone file (default: $SIGNOFF_DIR/lna.s2p)")
+    args = parser.parse_args(argv)
+    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "lna.s2p")
+    try:
+        result = figures(*read(path))
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,16 @@
+* lna.sp  the amplifier as the mixer sees it
+* ----------------------------------------------------------------------------
+
+.include coils.sp
+.include lna_core.sp
+.include lna_core_wires.sp
+
+.subckt lna rfin rfout vdd vss iref
+lbond  vdd    bond   1n
+rbond  bond   vcore  0.5
+xlg    rfin   in     vss coil_lg
+xls    src    vss    vss coil_ls
+xld    vddc   drain  vss coil_ld
+xcore  in src drain rfout vcore vddc iref vss lna_core
+xwires in src drain rfout vcore vddc iref vss lna_core_wires
+.ends lna

@@ -1,0 +1,134 @@
+# ----------------------------------------------------------------------------
+# test_budget.py  known answers of the noise budget
+# ----------------------------------------------------------------------------
+import math
+
+import pytest
+
+from lna import budget
+from lna.data import MeasurementError
+
+SOURCE = 4 * budget.BOLTZMANN * budget.T0_K * budget.R_SOURCE_OHM
+FREQUENCIES = (5.15e9, 5.25e9, 5.35e9)
+
+# shares of F - 1 at 5.25 GHz, by device
+SHARES = {
+    "r.xdut.xlg.r1": 0.08,
+    "r.xdut.xlg.rsa": 0.03,
+    "r.xdut.xlg.rsb": 0.10,
+    "n.xdut.xcore.xm1.nsg13_lv_nmos": 0.20,
+    "n.xdut.xcore.xm2.nsg13_lv_nmos": 0.07,
+    "r.xdut.xld.r1": 0.02,
+    "r.xdut.xld.rsb": 0.01,
+    "r.xdut.xcore.xc1.r1": 0.004,
+    "n.xdut.xcore.xrb.nr1": 0.006,
+    "n.xdut.xcore.xmb.nsg13_lv_nmos": 0.003,
+    "r.xdut.xls.r1": 0.012,
+    "r.xdut.rbond": 0.005,
+}
+
+
+def write(path, shares, totals=("inoise_spectrum", "onoise_spectrum")):
+    """A wrdata file whose middle row holds the given shares."""
+    gain = 4.0
+    total = sum(shares.values())
+    inoise = math.sqrt(total * SOURCE)
+    columns = {
+        "inoise_spectrum": inoise,
+        "onoise_spectrum": inoise * gain,
+    }
+    columns = {name: value for name, value in columns.items() if name in totals}
+    for device, share in shares.items():
+        columns["onoise_" + device] = math.sqrt(share * SOURCE) * gain
+    rows = [" frequency " + " ".join(columns)]
+    for index, freq in enumerate(FREQUENCIES):
+        # other rows off by 1.7
+        scale = 1.0 if index == 1 else 1.7
+        rows.append(f" {freq:.10e} " + " ".join(f"{value * scale:.10e}" for value in columns.values()))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def run(path, capsys):
+    status = budget.main([str(path)])
+    output = capsys.readouterr()
+    figures = {}
+    for line in output.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures, output.err
+
+
+def test_known_shares(tmp_path, capsys):
+    status, figures, _ = run(write(tmp_path / "budget.txt", SHARES), capsys)
+    assert status == 0
+    expected = {
+        "lg_series_f1": 0.08,
+        "lg_rfin_sub_f1": 0.03,
+        "lg_gate_sub_f1": 0.10,
+        "m1_f1": 0.20,
+        "m2_f1": 0.07,
+        "tank_f1": 0.034,
+        "bias_f1": 0.009,
+        "other_f1": 0.017,
+        "sum_f1": 0.54,
+        "total_f1": 0.54,
+    }
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-4), name
+    assert abs(figures["sum_error_pct"]) < 1e-3
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(1.54), abs=1e-4)
+
+
+def test_unknown_device_is_other(tmp_path, capsys):
+    shares = dict(SHARES, **{"r.xdut.xcore.xnew.r1": 0.05})
+    status, figures, _ = run(write(tmp_path / "budget.txt", shares), capsys)
+    assert status == 0
+    assert figures["other_f1"] == pytest.approx(0.067, rel=1e-4)
+    assert abs(figures["sum_error_pct"]) < 1e-3
+
+
+def test_groups_by_path():
+    assert budget.group_of("r.xdut.xlg.rsa") == "lg_rfin_sub"
+    assert budget.group_of("n.xdut.xcore.xm1.nsg13_lv_nmos") == "m1"
+    assert budget.group_of("r.xdut.xcore.xcb.r1") == "bias"
+    assert budget.group_of("r.xdut.xcore.xcd1.r1") == "other"
+    assert budget.group_of("r.xdut.xcore.xm10.r1") == "other"
+
+
+def test_missing_inoise_fails(tmp_path, capsys):
+    path = write(tmp_path / "budget.txt", SHARES, totals=("onoise_spectrum",))
+    status, figures, error = run(path, capsys)
+    assert status != 0
+    assert not figures
+    assert "inoise_spectrum" in error
+
+
+def test_no_devices_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        budget.read(write(tmp_path / "budget.txt", {}))
+
+
+def test_garbled_row_fails(tmp_path):
+    path = write(tmp_path / "budget.txt", SHARES)
+    lines = path.read_text().splitlines()
+    lines[2] = lines[2].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        budget.read(path)
+
+
+def test_generator_beside_its_device_fails(tmp_path):
+    shares = dict(SHARES, **{"r.xdut.xlg.r1_thermal": 0.08})
+    with pytest.raises(MeasurementError):
+        budget.read(write(tmp_path / "budget.txt", shares))
+
+
+def test_missing_device_fails(tmp_path):
+    path = write(tmp_path / "budget.txt", SHARES)
+    lines = [line.split() for line in path.read_text().splitlines()]
+    # largest device dropped
+    column = lines[0].index("onoise_n.xdut.xcore.xm1.nsg13_lv_nmos")
+    path.write_text("\n".join(" ".join(fields[:column] + fields[column + 1:]) for fields in lines) + "\n")
+    with pytest.raises(MeasurementError):
+        budget.figures(*budget.read(path))

@@ -1,0 +1,192 @@
+# ----------------------------------------------------------------------------
+# test_function.py  power, settling and gain of the power-up run
+# ----------------------------------------------------------------------------
+import math
+import re
+
+import numpy as np
+import pytest
+
+from benchfiles import ROOT, even_grid, figures_printed, write_wrdata
+from lna import function
+from lna.data import MeasurementError
+
+OMEGA = 2 * math.pi * 5.25e9
+NAMES = ["time", "v(vdd)", "idd", "v(rfout)"]
+STEP = 4e-12
+
+
+def power_up(final_a=6e-3, step_a=3e-3, start_s=10e-9, tau_s=20e-9, vdd_v=1.2, output_v=0.05):
+    """Supply ramp, exponential settling from start_s, tone from 400 ns."""
+    time = even_grid(420e-9, STEP)
+    vdd = vdd_v * np.minimum(1.0, time / 10e-9)
+    current = np.where(time < start_s, (final_a + step_a) * time / start_s,
+                       final_a + step_a * np.exp(-(time - start_s) / tau_s))
+    out = 0.02 + np.where(time >= 400e-9, output_v * np.sin(OMEGA * (time - 400e-9)), 0.0)
+    return time, vdd, current, out
+
+
+def settle_answer(final_a=6e-3, step_a=3e-3, start_s=10e-9, tau_s=20e-9):
+    # t = t0 + tau ln(dI0 / (0.01 I))
+    return start_s + tau_s * math.log(abs(step_a) / (0.01 * final_a))
+
+
+# bench timing
+def test_timing_matches_bench():
+    text = (ROOT / "benches" / "function.sp").read_text()
+    assert re.search(r"^tran\s+4p\s+420n\s+0\s+4p\s*$", text, re.MULTILINE)
+    assert re.search(r"sin\(0\s+20m\s+5\.25e9\s+400n\)", text)
+    assert function.TONE_STOP_S == pytest.approx(420e-9)
+    assert function.TONE_START_S == pytest.approx(400e-9)
+    assert function.IDLE_WINDOW_S[1] <= function.TONE_START_S
+    # 20 mV EMF is -30 dBm available
+    assert 10 * math.log10(0.02 ** 2 / (8 * 50) / 1e-3) == pytest.approx(function.TONE_DBM, abs=1e-9)
+    assert (function.TONE_CYCLES / 5.25e9) == pytest.approx(8e-9, rel=1e-12)
+
+
+# known figures
+@pytest.mark.parametrize("step_a", [3e-3, -3e-3])
+def test_figures_known(step_a):
+    time, vdd, current, out = power_up(step_a=step_a)
+    result = function.figures(time, vdd, current, out)
+    assert result["idd_ma"] == pytest.approx(6.0, abs=1e-6)
+    assert result["power_mw"] == pytest.approx(7.2, abs=1e-5)
+    # 10 + 20 ln 50 = 88.24 ns
+    assert result["settle_ns"] == pytest.approx(settle_answer(step_a=step_a) * 1e9, abs=0.005)
+    assert result["settle_ns"] == pytest.approx(88.24, abs=0.01)
+    # Av = 2.5 from EMF: 20 log10 2.5 + 6.02 dB
+    assert result["gain_db"] == pytest.approx(10 * math.log10(25.0), abs=0.02)
+
+
+# other supply and time constant
+def test_figures_other_supply():
+    time, vdd, current, out = power_up(final_a=3.6e-3, step_a=-1.2e-3, tau_s=25e-9, vdd_v=1.08, output_v=0.1)
+    result = function.figures(time, vdd, current, out)
+    assert result["idd_ma"] == pytest.approx(3.6, abs=1e-6)
+    assert result["power_mw"] == pytest.approx(1.08 * 3.6, abs=1e-5)
+    # 10 + 25 ln(1.2 / 0.036)
+    assert result["settle_ns"] == pytest.approx(10 + 25 * math.log(1.2 / 0.036), abs=0.005)
+    # Av = 5
+    assert result["gain_db"] == pytest.approx(20 * math.log10(5.0) + 10 * math.log10(4.0), abs=0.02)
+
+
+# power is the mean of v times i
+def test_power_is_mean_product():
+    time, vdd, current, out = power_up()
+    # in-phase ripple, whole periods
+    ripple = np.sin(2 * math.pi * time / 2e-9)
+    vdd = vdd * (1 + 0.1 * ripple)
+    current = current * (1 + 0.005 * ripple)
+    result = function.figures(time, vdd, current, out)
+    # 1.2 * 6 * (1 + 0.1 * 0.005 / 2)
+    assert result["power_mw"] == pytest.approx(7.2 * (1 + 0.00025), abs=2e-5)
+
+
+# glitch after settling
+def test_last_excursion_counts():
+    time, vdd, current, out = power_up()
+    glitch = (time >= 150e-9) & (time <= 151e-9)
+    current = np.where(glitch, current * 1.05, current)
+    result = function.figures(time, vdd, current, out)
+    assert result["settle_ns"] == pytest.approx(151.004, abs=1e-6)
+
+
+# settled from the start
+def test_settled_from_start():
+    time = even_grid(420e-9, STEP)
+    current = np.full(time.size, 5e-3)
+    assert function.settle_time(time, current, 5e-3) == 0.0
+
+
+# nonpositive final current
+@pytest.mark.parametrize("final", [0.0, -1e-3])
+def test_nonpositive_final_fails(final):
+    time = even_grid(1e-9, STEP)
+    with pytest.raises(MeasurementError):
+        function.settle_time(time, np.zeros(time.size), final)
+
+
+# still moving in the idle window
+@pytest.mark.parametrize("step_a", [3e-3, -3e-3])
+def test_moving_current_fails(step_a):
+    time, vdd, current, out = power_up(step_a=step_a, start_s=300e-9, tau_s=50e-9)
+    with pytest.raises(MeasurementError, match="not settled"):
+        function.figures(time, vdd, current, out)
+
+
+# ringing through the idle window
+def test_ringing_current_fails():
+    time, vdd, current, out = power_up()
+    # 5 % ringing, 20 ns period, through zero at 400 ns
+    ringing = (time > 300e-9) * 0.05 * 6e-3 * np.sin(2 * math.pi * (time - 400e-9) / 20e-9)
+    with pytest.raises(MeasurementError):
+        function.figures(time, vdd, current + ringing, out)
+
+
+# main prints the figures
+def test_main_prints_figures(tmp_path, capsys):
+    time, vdd, current, out = power_up()
+    path = write_wrdata(tmp_path / "function.txt", NAMES, time, [vdd, current, out])
+    assert function.main([str(path)]) == 0
+    printed = figures_printed(capsys.readouterr().out)
+    assert printed["power_mw"] == pytest.approx(7.2, abs=1e-4)
+    assert printed["idd_ma"] == pytest.approx(6.0, abs=1e-4)
+    assert printed["settle_ns"] == pytest.approx(settle_answer() * 1e9, abs=0.01)
+    assert printed["gain_db"] == pytest.approx(10 * math.log10(25.0), abs=0.02)
+
+
+# main on a moving current
+def test_main_moving_current_fails(tmp_path):
+    time, vdd, current, out = power_up(start_s=300e-9, tau_s=50e-9)
+    path = write_wrdata(tmp_path / "function.txt", NAMES, time, [vdd, current, out])
+    assert function.main([str(path)]) != 0
+
+
+# truncated at a row boundary
+def test_main_truncated_run_fails(tmp_path):
+    time, vdd, current, out = power_up()
+    keep = time <= 415e-9
+    path = write_wrdata(tmp_path / "function.txt", NAMES, time[keep], [vdd[keep], current[keep], out[keep]])
+    assert function.main([str(path)]) != 0
+
+
+# truncated before the idle window
+def test_truncated_before_idle_fails():
+    time, vdd, current, out = power_up()
+    keep = time <= 370e-9
+    with pytest.raises(MeasurementError):
+        function.figures(time[keep], vdd[keep], current[keep], out[keep])
+
+
+# truncated inside a row
+def test_main_cut_row_fails(tmp_path):
+    time, vdd, current, out = power_up()
+    path = write_wrdata(tmp_path / "function.txt", NAMES, time, [vdd, current, out])
+    text = path.read_text()
+    path.write_text(text[:len(text) - 25])
+    assert function.main([str(path)]) != 0
+
+
+# garbled field
+def test_main_garbled_field_fails(tmp_path):
+    time, vdd, current, out = power_up()
+    path = write_wrdata(tmp_path / "function.txt", NAMES, time, [vdd, current, out])
+    lines = path.read_text().splitlines()
+    fields = lines[5000].split()
+    fields[2] = "6.0e-3mA"
+    lines[5000] = "  ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    assert function.main([str(path)]) != 0
+
+
+# missing column
+def test_main_missing_column_fails(tmp_path):
+    time, vdd, current, out = power_up()
+    path = write_wrdata(tmp_path / "function.txt", ["time", "v(vdd)", "i(vsup)", "v(rfout)"], time,
+                        [vdd, current, out])
+    assert function.main([str(path)]) != 0
+
+
+# missing file
+def test_main_missing_file_fails(tmp_path):
+    assert function.main([str(tmp_path / "absent.txt")]) != 0
