@@ -45,10 +45,10 @@ supply: coils
 	$(SIM) supply --corner $(CORNER) --samples 0 --out build/supply
 
 # known-answer tests of the measurement code
-test:
+test: setup
 	$(PYTHON) -m pytest -q
 
-signoff: coils
+signoff: setup coils
 	signoff run $(CONFIG)
 
 clean:
