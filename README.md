@@ -40,22 +40,22 @@ capacitors at wcs for ss and bcs for ff.
 
 | Row | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| S21, band minimum | sparams | >= 12 dB | 14.46 | 14.21 | 13.33 | 15.05 |
-| NF, band maximum | noise | <= 4 dB | 1.98 | 1.61 | 2.41 | 1.55 |
-| S11, band maximum | sparams | <= -8 dB | -11.34 | -11.42 | -11.13 | -11.42 |
-| S12, band maximum | sparams | <= -30 dB | -36.84 | -40.53 | -36.57 | -38.55 |
-| K, 0.1 to 20 GHz minimum | sparams | > 1 | 4.14 | 3.96 | 4.42 | 3.92 |
+| S21, band minimum | sparams | >= 12 dB | 14.51 | 14.28 | 13.39 | 15.09 |
+| NF, band maximum | noise | <= 4 dB | 1.98 | 1.60 | 2.39 | 1.54 |
+| S11, band maximum | sparams | <= -8 dB | -11.37 | -11.47 | -11.18 | -11.44 |
+| S12, band maximum | sparams | <= -30 dB | -36.84 | -40.55 | -36.58 | -38.57 |
+| K, 0.1 to 20 GHz minimum | sparams | > 1 | 4.14 | 4.17 | 4.67 | 3.51 |
 | Input P1dB | p1db | >= -22 dBm | > -18 | > -18 | > -18 | > -18 |
-| Supply power | function | <= 9.6 mW | 5.21 | | | |
-| Gain after power-up, -30 dBm | function | >= 12 dB | 14.60 | 14.48 | 13.60 | 15.24 |
-| S22, band maximum (project row) | sparams | <= -8 dB | -14.58 | -9.37 | -9.35 | -9.37 |
+| Supply power | function | <= 9.6 mW | 5.26 | | | |
+| Gain after power-up, -30 dBm | function | >= 12 dB | 14.65 | 14.55 | 13.67 | 15.29 |
+| S22, band maximum (project row) | sparams | <= -8 dB | -14.59 | -9.37 | -9.35 | -9.35 |
 | NF at tt (stretch) | noise | <= 3 dB | 1.98 | | | |
 | IIP3 (stretch, model) | model | >= -10 dBm | not built | | | |
 | Model S21 error | model | <= 0.5 dB | not built | | | |
 
 The p1db bench steps the input from -30 to -18 dBm, and the gain never fell by 1 dB at any corner
 (at -18 dBm it is 0.52 dB down at tt), so that row is met only as the bound -18 dBm. Ten
-fixed-seed mismatch samples at tt give S21 from 14.31 to 14.88 dB and NF from 1.92 to 2.01 dB.
+fixed-seed mismatch samples at tt give S21 from 14.36 to 14.93 dB and NF from 1.92 to 2.00 dB.
 The open items, with their reasons, are listed in signoff/pending.
 
 ## Use

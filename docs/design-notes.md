@@ -27,11 +27,11 @@ fT' stays near 20 GHz, and the gain is (fT'/f0)^2 R' / (4 x 50 ohm) less the inp
 The fix takes three steps:
 - Ld goes to 1.9 nH (Rp 772 ohm), the most below its 2.1 nH self-resonance limit.
 - Lg goes to 2.63 nH.
-- The mirror ratio goes to 24, which puts about 4.1 mA in the core (4.34 mA from the supply at tt).
+- The mirror ratio goes to 24, which puts about 4.2 mA in the core (4.38 mA from the supply at tt).
 
 The sizes were then searched for the best worst-case S21 over tt, ss_hot and ff_cold together.
-The result is S21 of 14.46 dB at tt and 13.33 dB at ss_hot (sparams bench). The NF cost of the
-longer Lg is small: 1.98 dB at tt and 2.41 dB at ss_hot (noise bench).
+The result is S21 of 14.51 dB at tt and 13.39 dB at ss_hot (sparams bench). The NF cost of the
+longer Lg is small: 1.98 dB at tt and 2.39 dB at ss_hot (noise bench).
 
 ## 3. Capacitor corners detune the tanks
 
