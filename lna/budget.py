@@ -10,14 +10,12 @@ inoise / onoise, and expressed as its share of F - 1 for a 50 ohm source at
 noiseless; a sum more than 2 % off fails. Prints one "name = number" line a
 figure."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lna.data import MeasurementError, read_wrdata
+from lna.data import MeasurementError, post_main, read_wrdata
 from lna.noise import BOLTZMANN, R_SOURCE_OHM, T0_K
 from lna.sparams import F0_HZ
 
@@ -134,19 +132,7 @@ def figures(freq, inoise, onoise, contributions, f_hz=F0_HZ):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/budget.txt)")
-    args = parser.parse_args(argv)
-    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "budget.txt")
-    try:
-        result = figures(*read(path))
-    except (MeasurementError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return post_main(argv, __doc__, "budget.txt", lambda path: figures(*read(path)))
 
 if __name__ == "__main__":
     sys.exit(main())

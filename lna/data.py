@@ -1,6 +1,9 @@
 # ----------------------------------------------------------------------------
 # data.py  reading what the benches write
 # ----------------------------------------------------------------------------
+import argparse
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -38,3 +41,23 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: a value is not finite")
     return data[:, 0], np.column_stack([data[:, header.index(name)] for name in names])
+
+
+def post_main(argv, description, default_file, measure):
+    """Entry of a bench's post script: measure(path) gives the figures.
+
+    The file defaults to default_file in the run folder ($SIGNOFF_DIR). Each
+    figure is printed as "name = number"; measure may print notes first. Any
+    measurement error is printed and returns 1, so the bench fails."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("file", nargs="?", help=f"bench output (default: $SIGNOFF_DIR/{default_file})")
+    args = parser.parse_args(argv)
+    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), default_file)
+    try:
+        result = measure(path)
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

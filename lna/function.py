@@ -5,13 +5,11 @@
 current takes to settle within 1 % of its final value, and the transducer gain
 of the -30 dBm tone that follows."""
 
-import argparse
-import os
 import sys
 
 import numpy as np
 
-from lna.data import MeasurementError, read_wrdata
+from lna.data import MeasurementError, post_main, read_wrdata
 from lna.p1db import F0_HZ, R_OHM, tone_amplitude
 
 # timing of benches/function.sp
@@ -63,21 +61,13 @@ def figures(time, vdd, current, out):
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/function.txt)")
-    args = parser.parse_args(argv)
-    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "function.txt")
-    try:
-        time, columns = read_wrdata(path, ["v(vdd)", "idd", "v(rfout)"])
-        result = figures(time, columns[:, 0], columns[:, 1], columns[:, 2])
-    except (MeasurementError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def measure(path):
+    time, columns = read_wrdata(path, ["v(vdd)", "idd", "v(rfout)"])
+    return figures(time, columns[:, 0], columns[:, 1], columns[:, 2])
 
+
+def main(argv=None):
+    return post_main(argv, __doc__, "function.txt", measure)
 
 if __name__ == "__main__":
     sys.exit(main())

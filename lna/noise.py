@@ -7,13 +7,11 @@ The bench's source and load resistors are noiseless, so the density S holds
 the amplifier's own noise only. It is referred to a 50 ohm source at 290 K,
 whatever the die temperature: F = 1 + S / (4 k T0 Rs)."""
 
-import argparse
-import os
 import sys
 
 import numpy as np
 
-from lna.data import MeasurementError, read_wrdata
+from lna.data import MeasurementError, post_main, read_wrdata
 from lna.sparams import BAND_HZ, F0_HZ
 
 BOLTZMANN = 1.380649e-23
@@ -59,19 +57,7 @@ def figures(freq, density):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/inoise.txt)")
-    args = parser.parse_args(argv)
-    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "inoise.txt")
-    try:
-        result = figures(*read_density(path))
-    except (MeasurementError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return post_main(argv, __doc__, "inoise.txt", lambda path: figures(*read_density(path)))
 
 if __name__ == "__main__":
     sys.exit(main())

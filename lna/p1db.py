@@ -4,13 +4,11 @@
 """Gain at each input level of benches/p1db.sp from whole-cycle DFTs, and the
 input level at which it has fallen 1 dB below the gain at the lowest level."""
 
-import argparse
-import os
 import sys
 
 import numpy as np
 
-from lna.data import MeasurementError, read_wrdata
+from lna.data import MeasurementError, post_main, read_wrdata
 
 F0_HZ = 5.25e9
 R_OHM = 50.0
@@ -94,24 +92,17 @@ def figures(time, out, drain=None, mid=None):
     return result, compressed
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/p1db.txt)")
-    args = parser.parse_args(argv)
-    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "p1db.txt")
-    try:
-        time, columns = read_wrdata(path, ["v(rfout)", "v(xdut.drain)", "v(xdut.xcore.mid)"])
-        result, compressed = figures(time, columns[:, 0], columns[:, 1], columns[:, 2])
-    except (MeasurementError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+def measure(path):
+    time, columns = read_wrdata(path, ["v(rfout)", "v(xdut.drain)", "v(xdut.xcore.mid)"])
+    result, compressed = figures(time, columns[:, 0], columns[:, 1], columns[:, 2])
     if not compressed:
         print(f"note: the gain fell by less than 1 dB up to {LEVELS_DBM[-1]:g} dBm; "
               "ip1db_dbm is the highest level, so the row is met only as a bound")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return result
 
+
+def main(argv=None):
+    return post_main(argv, __doc__, "p1db.txt", measure)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -4,14 +4,12 @@
 """Reads the Touchstone file of benches/sparams.sp with scikit-rf and prints
 the band and stability figures as "name = number"."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from lna.data import MeasurementError
+from lna.data import MeasurementError, post_main
 
 # sweep of benches/sparams.sp: the file must hold exactly these points
 SWEEP_START_HZ = 0.1e9
@@ -102,19 +100,7 @@ def figures(freq, s):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", nargs="?", help="Touchstone file (default: $SIGNOFF_DIR/lna.s2p)")
-    args = parser.parse_args(argv)
-    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "lna.s2p")
-    try:
-        result = figures(*read(path))
-    except (MeasurementError, OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return post_main(argv, __doc__, "lna.s2p", lambda path: figures(*read(path)))
 
 if __name__ == "__main__":
     sys.exit(main())

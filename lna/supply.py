@@ -5,13 +5,11 @@
 so that v(vddc) reads in ohm. Prints the highest real part over the band and
 the highest magnitude over the sweep as "name = number"."""
 
-import argparse
-import os
 import sys
 
 import numpy as np
 
-from lna.data import MeasurementError, read_wrdata
+from lna.data import MeasurementError, post_main, read_wrdata
 from lna.sparams import BAND_HZ
 
 # sweep of benches/supply.sp
@@ -51,19 +49,7 @@ def figures(freq, impedance):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("file", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/supply.txt)")
-    args = parser.parse_args(argv)
-    path = args.file or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "supply.txt")
-    try:
-        result = figures(*read(path))
-    except (MeasurementError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return post_main(argv, __doc__, "supply.txt", lambda path: figures(*read(path)))
 
 if __name__ == "__main__":
     sys.exit(main())
