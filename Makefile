@@ -9,7 +9,7 @@ TEMP   ?= 27
 CONFIG := signoff/lna.toml
 SIM     = signoff sim $(CONFIG)
 
-.PHONY: all setup coils sparams nf budget p1db function supply test signoff clean
+.PHONY: all setup coils sparams nf budget sourcepull p1db function supply test signoff clean
 
 all: coils
 
@@ -33,6 +33,10 @@ nf: coils
 budget: coils
 	$(SIM) budget --corner $(CORNER) --schematic --samples 0 --out build/budget
 	cat build/budget/spec/budget/$(CORNER)*/post.log
+
+sourcepull: coils
+	$(SIM) sourcepull --corner $(CORNER) --samples 0 --out build/sourcepull
+	cat build/sourcepull/spec/sourcepull/$(CORNER)*/post.log
 
 p1db: coils
 	$(SIM) p1db --corner $(CORNER) --samples 0 --out build/p1db

@@ -1,0 +1,36 @@
+* sourcepull.sp  noise figure against source impedance at 5.25 GHz
+* ----------------------------------------------------------------------------
+
+.include ../netlist/lna.sp
+
+* supply and reference
+vsup vdd 0 {vdd}
+iref vdd iref 200u
+
+* noiseless source resistance, then 1 nH and a capacitor that set its reactance
+xdut rfin rfout vdd 0 iref lna
+vsig src 0 dc 0 ac 1
+rsrc src sx 50 noisy=0
+lsrc sx sy 1n
+csrc sy rfin 1p
+rload rfout 0 50 noisy=0
+cload rfout 0 50f
+
+.control
+set num_threads=1
+let w = 2 * pi * 5.25e9
+
+* 5 x 5 source impedances around 50 ohm; one line each in pull.txt
+foreach r 35 42 50 60 70
+  foreach x -30 -15 0 15 30
+    let c = 1 / (w * (w * 1e-9 - $x))
+    alter rsrc = $r
+    alter csrc = $&c
+    noise v(rfout) vsig lin 1 5.25e9 5.25e9
+    let d = inoise_spectrum
+    echo "$r $x $&d" >> pull.txt
+    destroy all
+  end
+end
+.endc
+.end

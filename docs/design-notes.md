@@ -48,7 +48,11 @@ gives more gm for the same current and its own Cgs fills the 300 fF. A fixed wid
 with Cex of 27 fF cost about 0.3 dB of S21 at tt, and 80 um with 58 fF about 0.9 dB (tuning sweep). The
 search was then bounded to keep Cex at 20 fF or more. It settled at W = 163 um and Cex = 23 fF,
 a little under a tenth of the input capacitance. Cex stays the element that trims the input Q,
-and with it the noise match and the 50 ohm match, without resizing M1.
+and with it the noise match and the 50 ohm match, without resizing M1. The sourcepull bench
+(a 5 x 5 grid of source impedances at 5.25 GHz, fitted to the four noise parameters) puts Zopt at
+51.7 - j3.3 ohm at tt and 49.7 - j2.9 ohm at ss_hot, so the noise figure with a 50 ohm source
+is 0.003 dB above NFmin at tt and at most 0.005 dB above it at any corner. The project's row
+noise_match holds that excess to 0.2 dB at every corner.
 
 ## 5. No wire load on internal nets
 

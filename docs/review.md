@@ -16,7 +16,7 @@ run exists yet, because the core is not drawn.
 | R3 | The gain formula was 6 dB low, so the tap had no budget and P1dB contradicted S21 | p1db bench at tt and ff_cold | No 1 dB compression up to -18 dBm at any corner (gain falls 0.52 dB at tt and 0.72 dB at ff_cold at -18 dBm). Drain amplitude at -22 dBm is 0.44 V at tt and 0.49 V at ff_cold, above the 0.4 V budget; M2's least Vds is 0.10 V at tt and 0.074 V at ff_cold. See section 2 |
 | R4 | The noise bench counted the 50 ohm load's noise | tests/test_noise.py: pads through benches/noise.sp and lna/noise.py | 6 dB pad: 6.00 dB at 290 K and 6.70 dB at 85 C. Pad of power ratio 4 (6.02 dB): 6.02 dB and 6.73 dB. The 6.73 dB of the finding belongs to the second pad |
 | R5 | The measurement chain could print a wrong number | tests/test_sparams.py, tests/test_p1db.py | Touchstone files cut inside a row, inside a number and at a row boundary fail; a synthetic compression reads its known P1dB; a run that never compresses reads -18 dBm with a note |
-| R6 | The extracted sign-off run would overrun 30 minutes | one tt run of each bench, schematic, `signoff sim` with no samples | sparams 1.4 s, noise 1.1 s, p1db 2.4 s, function 6.5 s, supply 1.3 s, budget 1.1 s. The whole `signoff run` takes 9 s on 8 cores. No extracted run yet |
+| R6 | The extracted sign-off run would overrun 30 minutes | one tt run of each bench, schematic, `signoff sim` with no samples | sparams 1.4 s, noise 1.1 s, p1db 2.4 s, function 6.5 s, supply 1.3 s, budget 1.1 s, sourcepull 1.6 s. The whole `signoff run` takes 12 s on 8 cores. No extracted run yet |
 | R7 | Settling budget, Rb noise and gate coil could not all hold | function bench at ss_cold and ff_cold | settle_ns 316 ns at ss_cold, 220 ns at ff_cold, 311 ns at ss_hot, 267 ns at tt (budget 1 us). The bias network's F - 1 is 0.011 at tt |
 | R8 | Wire loads go when the core is drawn | none | Accepted. Note that lna_core_wires can only load the core's ports, so the internal nets g and mid carry no estimate until extraction |
 
