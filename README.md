@@ -4,8 +4,9 @@ gigacascode-lna is a 5.25 GHz low-noise amplifier IP for the receive path of a 5
 on IHP SG13G2. It is an inductively degenerated common-source stage under a cascode, both on
 sg13_lv MOS. A cap_cmim across the input device's gate and source sets the input Q, so that the
 noise match and the 50 ohm match fall together: at every corner the noise figure with a 50 ohm
-source lies within 0.01 dB of its least value over source impedance (sourcepull bench, schematic). It runs from 1.08 to 1.32 V over -40 to 85 C and
-drives a 50 ohm port that has the mixer's 50 fF beside it.
+source lies within 0.01 dB of its least value over source impedance (sourcepull bench,
+schematic). It runs from 1.08 to 1.32 V over -40 to 85 C and drives a 50 ohm port that has the
+mixer's 50 fF beside it.
 
 ```
  VDD --[bond wire 1 nH, 0.5 ohm]-- vdd --Rd--+-- vddc ---------+-------------+
