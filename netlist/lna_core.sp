@@ -14,9 +14,9 @@ xm2   drain vddc  mid   vss  sg13_lv_nmos w=183.6u l=0.13u ng=54
 
 * Cex sets the input Q. With M1's Cgs and Miller-doubled Cgd it makes the
 * 300 fF that resonates with Lg + Ls (3.05 nH) at 5.25 GHz, so that
-* fT' = gm / (2 pi 300 fF) = 21 GHz and Re Zin = 2 pi fT' Ls = 56 ohm less the
-* coils' loss. M1's width is set by the current; Cex trims the input Q to
-* the point where the noise match and the 50 ohm match coincide.
+* fT' = gm / (2 pi 300 fF) = 21 GHz and Re Zin = 2 pi fT' Ls = 56 ohm before
+* the coils' losses. M1's width is set by the current; Cex trims the input Q,
+* and the sourcepull bench puts Zopt at 51.7 - j3.3 ohm at tt.
 xcex  g     src   cap_cmim w=3.95u l=3.95u
 
 * DC block, 2.4 pF: eight times the input capacitance
