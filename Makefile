@@ -4,10 +4,15 @@
 
 PYTHON ?= python3
 CORNER ?= tt
-VDD    ?= 1.2
-TEMP   ?= 27
+# empty: the corner's own supply and temperature
+VDD    ?=
+TEMP   ?=
 CONFIG := signoff/lna.toml
 SIM     = signoff sim $(CONFIG)
+
+# one bench run: the corner, with supply and temperature where given
+AT  = --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --samples 0
+RUN = $(CORNER)$(if $(VDD),_$(VDD)V)$(if $(TEMP),_$(TEMP)C)
 
 .PHONY: all setup coils sparams nf budget sourcepull p1db function supply test signoff clean
 
@@ -21,32 +26,37 @@ setup:
 coils:
 	$(PYTHON) -m lna.coils --out netlist/coils.sp
 
-# benches at one corner, supply and temperature
+# benches, each run in build/BENCH/RUN
 sparams: coils
-	$(SIM) sparams --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP) --samples 0 --out build/sparams
+	$(SIM) sparams $(AT) --out build/sparams/$(RUN)
 	mkdir -p build/touchstone
-	cp build/sparams/spec/sparams/$(CORNER)*/lna.s2p build/touchstone/lna_$(CORNER)_$(VDD)V_$(TEMP)C.s2p
+	cp build/sparams/$(RUN)/spec/sparams/$(CORNER)*/lna.s2p build/touchstone/lna_$(RUN).s2p
+	@echo "Touchstone file: build/touchstone/lna_$(RUN).s2p"
 
 nf: coils
-	$(SIM) noise --corner $(CORNER) --samples 0 --out build/nf
+	$(SIM) noise $(AT) --out build/nf/$(RUN)
 
+# device noise is named by schematic instance, so the schematic even after extraction
 budget: coils
-	$(SIM) budget --corner $(CORNER) --schematic --samples 0 --out build/budget
-	cat build/budget/spec/budget/$(CORNER)*/post.log
+	$(SIM) budget $(AT) --schematic --out build/budget/$(RUN)
+	@echo "== budget at $(RUN) =="
+	@cat build/budget/$(RUN)/spec/budget/$(CORNER)*/post.log
 
 sourcepull: coils
-	$(SIM) sourcepull --corner $(CORNER) --samples 0 --out build/sourcepull
-	cat build/sourcepull/spec/sourcepull/$(CORNER)*/post.log
+	$(SIM) sourcepull $(AT) --out build/sourcepull/$(RUN)
+	@echo "== sourcepull at $(RUN) =="
+	@cat build/sourcepull/$(RUN)/spec/sourcepull/$(CORNER)*/post.log
 
 p1db: coils
-	$(SIM) p1db --corner $(CORNER) --samples 0 --out build/p1db
-	cat build/p1db/spec/p1db/$(CORNER)*/post.log
+	$(SIM) p1db $(AT) --out build/p1db/$(RUN)
+	@echo "== p1db at $(RUN) =="
+	@cat build/p1db/$(RUN)/spec/p1db/$(CORNER)*/post.log
 
 function: coils
-	$(SIM) function --corner $(CORNER) --samples 0 --out build/function
+	$(SIM) function $(AT) --out build/function/$(RUN)
 
 supply: coils
-	$(SIM) supply --corner $(CORNER) --samples 0 --out build/supply
+	$(SIM) supply $(AT) --out build/supply/$(RUN)
 
 # known-answer tests of the measurement code
 test: setup

@@ -2,17 +2,13 @@
 * ----------------------------------------------------------------------------
 
 .include ../netlist/lna.sp
-
-* supply and reference
-vsup vdd 0 {vdd}
-iref vdd iref 200u
+.include power.inc
+.include dut.inc
 
 * noiseless 50 ohm source and load, so that only the amplifier's noise counts
-xdut rfin rfout vdd 0 iref lna
 vsig src 0 dc 0 ac 1
 rsrc src rfin 50 noisy=0
 rload rfout 0 50 noisy=0
-cload rfout 0 50f
 
 .control
 set num_threads=1

@@ -2,13 +2,11 @@
 * ----------------------------------------------------------------------------
 
 .include ../netlist/lna.sp
+.include power.inc
+.include dut.inc
 
 * source EMF amplitude for an available power of p dBm from 50 ohm
 .func emf(p) {sqrt(8*50*1e-3*pow(10, p/10))}
-
-* supply and reference
-vsup vdd 0 {vdd}
-iref vdd iref 200u
 
 * thirteen levels from -30 to -18 dBm, 6 ns each, 100 ps between levels
 vamp amp 0 pwl(
@@ -19,18 +17,17 @@ vamp amp 0 pwl(
 + 54n {emf(-22)}  54.1n {emf(-21)}  60n {emf(-21)}  60.1n {emf(-20)}
 + 66n {emf(-20)}  66.1n {emf(-19)}  72n {emf(-19)}  72.1n {emf(-18)} )
 bsig src 0 v = v(amp) * sin(2 * pi * 5.25e9 * time)
-rsrc src rfin 50
 
-xdut rfin rfout vdd 0 iref lna
+* 50 ohm source and load
+rsrc src rfin 50
 rload rfout 0 50
-cload rfout 0 50f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(xdut.drain) v(xdut.xcore.mid)
+save v(rfout) v(xdut.drain) v(xdut.xcore.mid) v(xdut.src)
 tran 4p 78n 0 4p
-wrdata p1db.txt v(rfout) v(xdut.drain) v(xdut.xcore.mid)
+wrdata p1db.txt v(rfout) v(xdut.drain) v(xdut.xcore.mid) v(xdut.src)
 .endc
 .end

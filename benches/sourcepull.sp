@@ -2,19 +2,15 @@
 * ----------------------------------------------------------------------------
 
 .include ../netlist/lna.sp
-
-* supply and reference
-vsup vdd 0 {vdd}
-iref vdd iref 200u
+.include power.inc
+.include dut.inc
 
 * noiseless source resistance, then 1 nH and a capacitor that set its reactance
-xdut rfin rfout vdd 0 iref lna
 vsig src 0 dc 0 ac 1
 rsrc src sx 50 noisy=0
 lsrc sx sy 1n
 csrc sy rfin 1p
 rload rfout 0 50 noisy=0
-cload rfout 0 50f
 
 .control
 set num_threads=1

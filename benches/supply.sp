@@ -4,19 +4,38 @@
 .include ../netlist/coils.sp
 .include ../netlist/lna_core.sp
 .include ../netlist/lna_core_wires.sp
+.include power.inc
 
-* supply and reference
-vsup vdd 0 {vdd}
-iref vdd iref 200u
-
-* netlist/lna.sp written out, since a bench element cannot reach a subcircuit's node
-lbond  vdd    bond   1n
-rbond  bond   vcore  0.5
-xlg    rfin   in     0 coil_lg
-xls    src    0      0 coil_ls
-xld    vddc   drain  0 coil_ld
-xcore  in src drain rfout vcore vddc iref 0 lna_core
-xwires in src drain rfout vcore vddc iref 0 lna_core_wires
+* The body of subckt lna (netlist/lna.sp) written out with vss as 0, since a
+* bench element cannot reach a subcircuit's node. It must stay equal to lna.sp:
+* the tests compare the two.
+lbond   vdd    bond   1n
+rbond   bond   vcore  0.5
+xlg     rfin   lg_b   0  coil_lg
+xls     ls_a   0      0  coil_ls
+xld     ld_a   ld_b   0  coil_ld
+lw_src  src    ws     0.018n
+rw_src  ws     ls_a   0.07
+cw_src1 src    0      1.3f
+cw_src2 ls_a   0      1.3f
+lw_in   lg_b   wi     0.030n
+rw_in   wi     gr     0.11
+cw_in1  lg_b   0      2.1f
+cw_in2  gr     0      2.1f
+lw_dr   drain  wd     0.030n
+rw_dr   wd     ld_b   0.11
+cw_dr1  drain  0      2.1f
+cw_dr2  ld_b   0      2.1f
+lw_vc   vddc   wv     0.030n
+rw_vc   wv     ld_a   0.11
+cw_vc1  ld_a   0      2.1f
+lw_out  out    wo     0.030n
+rw_out  wo     rfout  0.11
+cw_out1 out    0      2.1f
+cw_out2 rfout  0      2.1f
+rgate   gr     in     0.19
+xcore   in src drain out vcore vddc iref 0 lna_core
+xwires  in src drain out vcore vddc iref 0 lna_core_wires
 
 * 50 ohm terminations
 rsrc rfin 0 50

@@ -7,8 +7,10 @@ benches/budget.sp writes.
 Each output contribution is referred to the input with the bench's own gain,
 inoise / onoise, and expressed as its share of F - 1 for a 50 ohm source at
 290 K. The shares add up to F - 1 because the bench's source and load are
-noiseless; a sum more than 2 % off fails. Prints one "name = number" line a
-figure."""
+noiseless; a sum more than 0.001 % off fails. Devices are named by their
+schematic instance path and each must belong to a group, and each group's
+devices must be in the file: an extracted netlist, whose fingers have other
+names, fails. Prints one "name = number" line a figure."""
 
 import sys
 from pathlib import Path
@@ -16,37 +18,54 @@ from pathlib import Path
 import numpy as np
 
 from lna.data import MeasurementError, post_main, read_wrdata
-from lna.noise import BOLTZMANN, R_SOURCE_OHM, T0_K
-from lna.sparams import F0_HZ
+from lna.rf import F0_HZ, thermal_density
 
 # sweep of benches/budget.sp
 SWEEP_START_HZ = 5.15e9
 SWEEP_STOP_HZ = 5.35e9
 SWEEP_POINTS = 3
 
-# onoise_spectrum is the power sum of the device totals: a gap means the deck
-# left a device out
-SUM_TOLERANCE_PCT = 2.0
+# onoise_spectrum is the power sum of the device totals, exact to the file's
+# digits (about 1e-9 %): a gap means the deck left a device out
+SUM_TOLERANCE_PCT = 0.001
 
 DEVICE_PREFIX = "onoise_"
 TOTALS = ("inoise_spectrum", "onoise_spectrum")
 
-# blocks by instance path
+# blocks by schematic instance path; every device of the file in one
 GROUPS = (
     ("lg_series", ("xdut", "xlg", "r1")),
     ("lg_rfin_sub", ("xdut", "xlg", "rsa")),
     ("lg_gate_sub", ("xdut", "xlg", "rsb")),
+    # line from Lg to the core, gate bars
+    ("input_line", ("xdut", "rw_in")),
+    ("input_line", ("xdut", "rgate")),
     ("m1", ("xdut", "xcore", "xm1")),
     ("m2", ("xdut", "xcore", "xm2")),
+    # damped bypass of M2's gate
+    ("cascode_gate", ("xdut", "xcore", "xcg2")),
+    ("cascode_gate", ("xdut", "xcore", "xrbyp")),
+    # drain tank, output tap and their lines
     ("tank", ("xdut", "xld")),
     ("tank", ("xdut", "xcore", "xc1")),
     ("tank", ("xdut", "xcore", "xc2")),
+    ("tank", ("xdut", "rw_dr")),
+    ("tank", ("xdut", "rw_vc")),
+    ("tank", ("xdut", "rw_out")),
     ("bias", ("xdut", "xcore", "xrb")),
     ("bias", ("xdut", "xcore", "xmb")),
     ("bias", ("xdut", "xcore", "xcb")),
+    ("other", ("xdut", "rbond")),
+    ("other", ("xdut", "xls")),
+    ("other", ("xdut", "rw_src")),
+    ("other", ("xdut", "xcore", "xcex")),
+    ("other", ("xdut", "xcore", "xcin")),
+    ("other", ("xdut", "xcore", "xrd")),
+    ("other", ("xdut", "xcore", "xcd1")),
+    ("other", ("xdut", "xcore", "xcd2")),
+    ("other", ("xdut", "xcore", "xcd3")),
 )
-OTHER = "other"
-GROUP_NAMES = tuple(dict.fromkeys([name for name, _ in GROUPS] + [OTHER]))
+GROUP_NAMES = tuple(dict.fromkeys(name for name, _ in GROUPS))
 
 
 def instance_path(device):
@@ -61,11 +80,23 @@ def instance_path(device):
 
 
 def group_of(device):
+    """Group of a device; one in no group fails rather than land in one by default."""
     path = instance_path(device)
     for name, prefix in GROUPS:
         if path[:len(prefix)] == prefix:
             return name
-    return OTHER
+    raise MeasurementError(f"device {device} is in no group of lna/budget.py: a device new to the schematic, "
+                           "or a netlist whose devices have other names (the budget runs on the schematic)")
+
+
+def check_groups(devices):
+    """Every instance path of GROUPS has a device in the file."""
+    paths = [instance_path(device) for device in devices]
+    absent = [".".join(prefix) for _, prefix in GROUPS
+              if not any(path[:len(prefix)] == prefix for path in paths)]
+    if absent:
+        raise MeasurementError(f"no device {', '.join(absent)} in the file: the deck leaves it out, or the "
+                               "netlist has no such instance (the budget runs on the schematic)")
 
 
 def device_columns(path):
@@ -106,17 +137,20 @@ def read(path):
 def figures(freq, inoise, onoise, contributions, f_hz=F0_HZ):
     """Shares of F - 1 at f_hz by block, their sum, and the total from inoise.
 
-    The first match in GROUPS wins; a device that matches none is other."""
+    The first match in GROUPS wins; a device that matches none fails, and so
+    does a group entry that matches no device."""
     points = np.flatnonzero(np.isclose(freq, f_hz, rtol=0, atol=1.0))
     if points.size != 1:
         raise MeasurementError(f"no point at {f_hz:.6g} Hz")
     point = points[0]
-    source = 4 * BOLTZMANN * T0_K * R_SOURCE_OHM
+    check_groups(contributions)
+    groups = {device: group_of(device) for device in contributions}
+    source = thermal_density()
     # densities in V/sqrt(Hz)
     to_input = (inoise[point] / onoise[point]) ** 2 / source
     shares = dict.fromkeys(GROUP_NAMES, 0.0)
     for device, density in contributions.items():
-        shares[group_of(device)] += float(density[point] ** 2 * to_input)
+        shares[groups[device]] += float(density[point] ** 2 * to_input)
     total = float(inoise[point] ** 2 / source)
     if total <= 0:
         raise MeasurementError("input-referred noise is zero")

@@ -3,21 +3,27 @@
 # ----------------------------------------------------------------------------
 """Figures of benches/function.sp: idle supply power, the time the supply
 current takes to settle within 1 % of its final value, and the transducer gain
-of the -30 dBm tone that follows."""
+of the -30 dBm tone that follows.
+
+The bench runs the power-up at steps of up to 2 ns, so settle_ns is read
+linear between samples, and the idle window and the tone at 4 ps."""
 
 import sys
 
 import numpy as np
 
 from lna.data import MeasurementError, post_main, read_wrdata
-from lna.p1db import F0_HZ, R_OHM, tone_amplitude
+from lna.rf import F0_HZ
+from lna.tone import tone_amplitude, transducer_gain_db, window
 
 # timing of benches/function.sp
 IDLE_WINDOW_S = (380e-9, 400e-9)
+FINE_FROM_S = IDLE_WINDOW_S[0]
 TONE_START_S = 400e-9
 TONE_STOP_S = 420e-9
 TONE_CYCLES = 42
 TONE_DBM = -30.0
+STEP_S = 4e-12
 SETTLE_SHARE = 0.01
 
 
@@ -29,35 +35,47 @@ def mean_over(time, value, start, stop):
 
 
 def settle_time(time, current, final, share=SETTLE_SHARE, settled_from=IDLE_WINDOW_S[0], until=IDLE_WINDOW_S[1]):
-    """Last time before `until` at which the current lies outside final +- share.
+    """Time before `until` at which the current last enters final +- share.
 
-    A current that leaves the band after `settled_from` has not settled before
-    the idle window, and fails."""
+    Linear between samples, since the power-up runs at a coarse step. A current
+    that leaves the band after `settled_from` has not settled before the idle
+    window, and fails."""
     if final <= 0:
         raise MeasurementError("the settled supply current is not positive")
     span = time <= until
-    outside = np.nonzero(np.abs(current[span] - final) > share * final)[0]
+    t = time[span]
+    excess = np.abs(current[span] - final) - share * final
+    outside = np.nonzero(excess > 0)[0]
     if outside.size == 0:
-        return float(time[0])
+        return float(t[0])
     last = outside[-1]
-    if last + 1 >= np.count_nonzero(span) or time[last + 1] > settled_from:
+    if last + 1 >= t.size or t[last + 1] > settled_from:
         raise MeasurementError("the supply current has not settled by the start of the idle window")
-    return float(time[last + 1])
+    share_of_step = excess[last] / (excess[last] - excess[last + 1])
+    return float(t[last] + (t[last + 1] - t[last]) * share_of_step)
+
+
+def check_fine_step(time, start=FINE_FROM_S, stop=TONE_STOP_S, step=STEP_S):
+    """The run holds a step of at most `step` from `start` to `stop`."""
+    try:
+        window(time, start, stop, step)
+    except MeasurementError as error:
+        raise MeasurementError(f"{error}: the bench's stop and resume did not take") from None
 
 
 def figures(time, vdd, current, out):
     current = np.asarray(current, dtype=float)
+    check_fine_step(time)
     final = mean_over(time, current, *IDLE_WINDOW_S)
     power = mean_over(time, vdd * current, *IDLE_WINDOW_S)
     settle = settle_time(time, current, final)
     start = TONE_STOP_S - TONE_CYCLES / F0_HZ
-    amplitude = tone_amplitude(time, out, start, TONE_STOP_S)
-    gain = 10 * np.log10((amplitude ** 2 / (2 * R_OHM)) / (1e-3 * 10 ** (TONE_DBM / 10)))
+    gain = transducer_gain_db(tone_amplitude(time, out, start, TONE_STOP_S, STEP_S), TONE_DBM)
     return {
         "power_mw": power * 1e3,
         "idd_ma": final * 1e3,
         "settle_ns": settle * 1e9,
-        "gain_db": float(gain),
+        "gain_db": gain,
     }
 
 

@@ -12,11 +12,7 @@ import sys
 import numpy as np
 
 from lna.data import MeasurementError, post_main, read_wrdata
-from lna.sparams import BAND_HZ, F0_HZ
-
-BOLTZMANN = 1.380649e-23
-T0_K = 290.0
-R_SOURCE_OHM = 50.0
+from lna.rf import F0_HZ, R0_OHM, in_band, thermal_density
 
 # sweep of benches/noise.sp
 SWEEP_START_HZ = 5.15e9
@@ -24,14 +20,14 @@ SWEEP_STOP_HZ = 5.35e9
 SWEEP_POINTS = 21
 
 
-def noise_factor(density_v2_hz, r_source=R_SOURCE_OHM):
+def noise_factor(density_v2_hz, r_source=R0_OHM):
     density = np.asarray(density_v2_hz, dtype=float)
     if np.any(~np.isfinite(density)) or np.any(density < 0):
         raise MeasurementError("input-referred noise density is negative or not finite")
-    return 1 + density / (4 * BOLTZMANN * T0_K * r_source)
+    return 1 + density / thermal_density(r_source)
 
 
-def nf_db(density_v2_hz, r_source=R_SOURCE_OHM):
+def nf_db(density_v2_hz, r_source=R0_OHM):
     return 10 * np.log10(noise_factor(density_v2_hz, r_source))
 
 
@@ -47,7 +43,7 @@ def read_density(path):
 
 
 def figures(freq, density):
-    band = (freq >= BAND_HZ[0] - 1.0) & (freq <= BAND_HZ[1] + 1.0)
+    band = in_band(freq)
     nf = nf_db(density)
     f0 = np.argmin(np.abs(freq - F0_HZ))
     return {

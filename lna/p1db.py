@@ -2,48 +2,31 @@
 # p1db.py  input 1 dB compression from the stepped transient
 # ----------------------------------------------------------------------------
 """Gain at each input level of benches/p1db.sp from whole-cycle DFTs, and the
-input level at which it has fallen 1 dB below the gain at the lowest level."""
+input level at which it has fallen 1 dB below the gain at the lowest level.
+Device stress at the top level: the largest Vds of M1 (mid - src) and of M2
+(drain - mid), and the largest drain voltage, over the last level's window."""
 
 import sys
 
 import numpy as np
 
 from lna.data import MeasurementError, post_main, read_wrdata
+from lna.rf import F0_HZ, R0_OHM, dbm_to_w
+from lna.tone import tone_amplitude, transducer_gain_db, window
 
-F0_HZ = 5.25e9
-R_OHM = 50.0
 LEVELS_DBM = np.arange(-30, -17, 1.0)
 HOLD_S = 6e-9
 WINDOW_CYCLES = 21
 STEP_S = 4e-12
 LEVEL_FOR_SWING_DBM = -22.0
 
+# nets as the bench saves them
+COLUMNS = ["v(rfout)", "v(xdut.drain)", "v(xdut.xcore.mid)", "v(xdut.src)"]
 
-def source_amplitude(level_dbm, r_source=R_OHM):
+
+def source_amplitude(level_dbm, r_source=R0_OHM):
     """EMF amplitude of a source whose available power is level_dbm."""
-    power_w = 1e-3 * 10 ** (np.asarray(level_dbm, dtype=float) / 10)
-    return np.sqrt(8 * r_source * power_w)
-
-
-def tone_amplitude(time, value, start, stop, f_hz=F0_HZ, max_step=STEP_S):
-    """Amplitude at f_hz over [start, stop], a whole number of cycles.
-
-    The simulator's points are resampled onto an even grid of 64 points a cycle;
-    a window whose points lie further apart than max_step fails."""
-    cycles = (stop - start) * f_hz
-    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
-        raise MeasurementError(f"window of {cycles:.4f} cycles is not a whole number")
-    inside = (time >= start - 1e-15) & (time <= stop + 1e-15)
-    t = time[inside]
-    if t.size < 8 or t[0] > start + max_step or t[-1] < stop - max_step:
-        raise MeasurementError(f"too few samples in {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
-    if np.max(np.diff(t)) > max_step * 1.001:
-        raise MeasurementError(f"a step of {np.max(np.diff(t)) * 1e12:.2f} ps in the window, "
-                               f"more than {max_step * 1e12:g} ps")
-    points = int(round(cycles)) * 64
-    grid = start + (stop - start) * np.arange(points) / points
-    x = np.interp(grid, time, value)
-    return 2 * abs(np.sum(x * np.exp(-2j * np.pi * f_hz * grid))) / points
+    return np.sqrt(8 * r_source * dbm_to_w(np.asarray(level_dbm, dtype=float)))
 
 
 def level_windows(levels=LEVELS_DBM, hold=HOLD_S, cycles=WINDOW_CYCLES, f_hz=F0_HZ):
@@ -73,28 +56,36 @@ def compression_point(levels, gains_db, drop_db=1.0):
     return float(levels[-1]), False
 
 
-def figures(time, out, drain=None, mid=None):
-    gains = []
-    swing = None
-    for level, (start, stop) in zip(LEVELS_DBM, level_windows()):
-        amplitude = tone_amplitude(time, out, start, stop)
-        power_out = amplitude ** 2 / (2 * R_OHM)
-        power_in = 1e-3 * 10 ** (level / 10)
-        gains.append(10 * np.log10(power_out / power_in))
-        if drain is not None and level == LEVEL_FOR_SWING_DBM:
-            swing = tone_amplitude(time, drain, start, stop)
+def stress(time, drain, mid, src, start, stop):
+    """Largest Vds of M1 and M2 and the largest drain voltage over [start, stop]."""
+    inside = window(time, start, stop, STEP_S)
+    return {
+        "m1_vds_max_v": float(np.max(mid[inside] - src[inside])),
+        "m2_vds_max_v": float(np.max(drain[inside] - mid[inside])),
+        "drain_max_v": float(np.max(drain[inside])),
+    }
+
+
+def figures(time, out, drain, mid, src):
+    windows = level_windows()
+    gains = [transducer_gain_db(tone_amplitude(time, out, start, stop, STEP_S), level)
+             for level, (start, stop) in zip(LEVELS_DBM, windows)]
     p1db, compressed = compression_point(LEVELS_DBM, gains)
-    result = {"ip1db_dbm": p1db, "gain_low_db": gains[0], "gain_high_db": gains[-1]}
-    if swing is not None:
-        result["drain_pk_v"] = swing
-    if drain is not None and mid is not None:
-        result["m2_vds_min_v"] = float(np.min(drain - mid))
+    swing_window = windows[int(np.flatnonzero(LEVELS_DBM == LEVEL_FOR_SWING_DBM)[0])]
+    result = {
+        "ip1db_dbm": p1db,
+        "gain_low_db": gains[0],
+        "gain_high_db": gains[-1],
+        "drain_pk_v": tone_amplitude(time, drain, *swing_window, STEP_S),
+        "m2_vds_min_v": float(np.min(drain - mid)),
+    }
+    result.update(stress(time, drain, mid, src, *windows[-1]))
     return result, compressed
 
 
 def measure(path):
-    time, columns = read_wrdata(path, ["v(rfout)", "v(xdut.drain)", "v(xdut.xcore.mid)"])
-    result, compressed = figures(time, columns[:, 0], columns[:, 1], columns[:, 2])
+    time, columns = read_wrdata(path, COLUMNS)
+    result, compressed = figures(time, *columns.T)
     if not compressed:
         print(f"note: the gain fell by less than 1 dB up to {LEVELS_DBM[-1]:g} dBm; "
               "ip1db_dbm is the highest level, so the row is met only as a bound")

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from lna.data import MeasurementError, post_main
-from lna.noise import BOLTZMANN, T0_K
+from lna.rf import R0_OHM, thermal_density
 
 # grid of benches/sourcepull.sp
 POINTS = 25
@@ -46,7 +46,7 @@ def read(path):
 
 def noise_factors(z_source, density_v2_hz):
     """Noise factor of each point, referred to its own source resistance at 290 K."""
-    return 1 + density_v2_hz / (4 * BOLTZMANN * T0_K * np.real(z_source))
+    return 1 + density_v2_hz / thermal_density(np.real(z_source))
 
 
 def fit(z_source, factor):
@@ -78,7 +78,7 @@ def figures(z_source, density):
     if residual > 0.01:
         raise MeasurementError(f"the noise parameters miss a point by {residual:.3g} in F: "
                                "the sweep does not follow a linear two-port")
-    nf_50 = 10 * np.log10(factor_at(50.0 + 0j, f_min, rn, z_opt))
+    nf_50 = 10 * np.log10(factor_at(complex(R0_OHM), f_min, rn, z_opt))
     nf_min = 10 * np.log10(f_min)
     return {
         "nf_50_db": float(nf_50),

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from lna.data import MeasurementError, post_main, read_wrdata
-from lna.sparams import BAND_HZ
+from lna.rf import in_band
 
 # sweep of benches/supply.sp
 SWEEP_START_HZ = 0.1e9
@@ -37,7 +37,7 @@ def read(path):
 
 
 def figures(freq, impedance):
-    band = (freq >= BAND_HZ[0] - 1.0) & (freq <= BAND_HZ[1] + 1.0)
+    band = in_band(freq)
     if not np.any(band):
         raise MeasurementError("no point in the band")
     peak = int(np.argmax(np.abs(impedance)))

@@ -2,36 +2,59 @@
 # test_budget.py  known answers of the noise budget
 # ----------------------------------------------------------------------------
 import math
+import re
 
 import pytest
 
+from benchfiles import ROOT
 from lna import budget
 from lna.data import MeasurementError
 
-SOURCE = 4 * budget.BOLTZMANN * budget.T0_K * budget.R_SOURCE_OHM
+# 4 k 290 K 50 ohm
+SOURCE = 4 * 1.380649e-23 * 290.0 * 50.0
 FREQUENCIES = (5.15e9, 5.25e9, 5.35e9)
 
-# shares of F - 1 at 5.25 GHz, by device
+# shares of F - 1 at 5.25 GHz, by device, as benches/budget.sp names them
 SHARES = {
     "r.xdut.xlg.r1": 0.08,
     "r.xdut.xlg.rsa": 0.03,
     "r.xdut.xlg.rsb": 0.10,
+    "r.xdut.rw_in": 0.002,
+    "r.xdut.rgate": 0.003,
     "n.xdut.xcore.xm1.nsg13_lv_nmos": 0.20,
     "n.xdut.xcore.xm2.nsg13_lv_nmos": 0.07,
+    "r.xdut.xcore.xcg2.r1": 0.001,
+    "n.xdut.xcore.xrbyp.nr1": 0.004,
     "r.xdut.xld.r1": 0.02,
+    "r.xdut.xld.rsa": 0.001,
     "r.xdut.xld.rsb": 0.01,
     "r.xdut.xcore.xc1.r1": 0.004,
+    "r.xdut.xcore.xc2.r1": 0.002,
+    "r.xdut.rw_dr": 0.001,
+    "r.xdut.rw_vc": 0.002,
+    "r.xdut.rw_out": 0.0005,
     "n.xdut.xcore.xrb.nr1": 0.006,
     "n.xdut.xcore.xmb.nsg13_lv_nmos": 0.003,
-    "r.xdut.xls.r1": 0.012,
+    "r.xdut.xcore.xcb.r1": 0.0005,
     "r.xdut.rbond": 0.005,
+    "r.xdut.xls.r1": 0.012,
+    "r.xdut.xls.rsa": 0.0005,
+    "r.xdut.xls.rsb": 0.0,
+    "r.xdut.rw_src": 0.001,
+    "r.xdut.xcore.xcex.r1": 0.0002,
+    "r.xdut.xcore.xcin.r1": 0.0008,
+    "n.xdut.xcore.xrd.nr1": 0.0001,
+    "r.xdut.xcore.xcd1.r1": 0.0001,
+    "r.xdut.xcore.xcd2.r1": 0.0001,
+    "r.xdut.xcore.xcd3.r1": 0.0001,
 }
+TOTAL = 0.5599
 
 
-def write(path, shares, totals=("inoise_spectrum", "onoise_spectrum")):
-    """A wrdata file whose middle row holds the given shares."""
+def write(path, shares, totals=("inoise_spectrum", "onoise_spectrum"), excess=1.0):
+    """A wrdata file whose middle row holds the given shares; excess scales the total noise power."""
     gain = 4.0
-    total = sum(shares.values())
+    total = sum(shares.values()) * excess
     inoise = math.sqrt(total * SOURCE)
     columns = {
         "inoise_spectrum": inoise,
@@ -66,34 +89,73 @@ def test_known_shares(tmp_path, capsys):
         "lg_series_f1": 0.08,
         "lg_rfin_sub_f1": 0.03,
         "lg_gate_sub_f1": 0.10,
+        "input_line_f1": 0.005,
         "m1_f1": 0.20,
         "m2_f1": 0.07,
-        "tank_f1": 0.034,
-        "bias_f1": 0.009,
-        "other_f1": 0.017,
-        "sum_f1": 0.54,
-        "total_f1": 0.54,
+        "cascode_gate_f1": 0.005,
+        "tank_f1": 0.0405,
+        "bias_f1": 0.0095,
+        "other_f1": 0.0199,
+        "sum_f1": TOTAL,
+        "total_f1": TOTAL,
     }
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-4), name
-    assert abs(figures["sum_error_pct"]) < 1e-3
-    assert figures["nf_db"] == pytest.approx(10 * math.log10(1.54), abs=1e-4)
+    assert abs(figures["sum_error_pct"]) < 1e-4
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(1 + TOTAL), abs=1e-4)
 
 
-def test_unknown_device_is_other(tmp_path, capsys):
+# device new to the schematic
+def test_unknown_device_fails(tmp_path, capsys):
     shares = dict(SHARES, **{"r.xdut.xcore.xnew.r1": 0.05})
-    status, figures, _ = run(write(tmp_path / "budget.txt", shares), capsys)
-    assert status == 0
-    assert figures["other_f1"] == pytest.approx(0.067, rel=1e-4)
-    assert abs(figures["sum_error_pct"]) < 1e-3
+    status, figures, error = run(write(tmp_path / "budget.txt", shares), capsys)
+    assert status != 0
+    assert not figures
+    assert "xnew" in error
+
+
+# extracted finger names
+def test_extracted_names_fail(tmp_path, capsys):
+    shares = {("n.xdut.xcore.x0.nsg13_lv_nmos" if name.startswith("n.xdut.xcore.xm1.") else name): value
+              for name, value in SHARES.items()}
+    status, figures, error = run(write(tmp_path / "budget.txt", shares), capsys)
+    assert status != 0
+    assert not figures
+    assert "xdut.xcore.xm1" in error
 
 
 def test_groups_by_path():
     assert budget.group_of("r.xdut.xlg.rsa") == "lg_rfin_sub"
     assert budget.group_of("n.xdut.xcore.xm1.nsg13_lv_nmos") == "m1"
+    assert budget.group_of("n.xdut.xcore.xrbyp.nr1") == "cascode_gate"
     assert budget.group_of("r.xdut.xcore.xcb.r1") == "bias"
+    assert budget.group_of("r.xdut.rw_out") == "tank"
     assert budget.group_of("r.xdut.xcore.xcd1.r1") == "other"
-    assert budget.group_of("r.xdut.xcore.xm10.r1") == "other"
+    with pytest.raises(MeasurementError):
+        budget.group_of("r.xdut.xcore.xm10.r1")
+    with pytest.raises(MeasurementError):
+        budget.group_of("r.xdut.rw_in2")
+
+
+# sum check at its tolerance
+@pytest.mark.parametrize("excess, closes", [(1 + 1e-6, True), (1 - 1e-6, True), (1 + 1e-4, False), (1 - 1e-4, False)])
+def test_sum_tolerance(tmp_path, capsys, excess, closes):
+    status, _, error = run(write(tmp_path / "budget.txt", SHARES, excess=excess), capsys)
+    assert (status == 0) == closes, error
+
+
+# deck and groups agree
+def test_deck_devices_match_groups():
+    text = (ROOT / "benches" / "budget.sp").read_text()
+    command = re.search(r"^wrdata budget\.txt(.*?)^(?!\+)", text, re.MULTILINE | re.DOTALL)
+    assert command, "wrdata line of benches/budget.sp"
+    columns = command.group(1).replace("+", " ").split()
+    devices = [name[len("onoise_"):] for name in columns if name.startswith("onoise_") and name != "onoise_spectrum"]
+    assert "inoise_spectrum" in columns and "onoise_spectrum" in columns
+    assert sorted(devices) == sorted(SHARES)
+    for device in devices:
+        budget.group_of(device)
+    budget.check_groups(devices)
 
 
 def test_missing_inoise_fails(tmp_path, capsys):

@@ -16,9 +16,15 @@ NAMES = ["time", "v(vdd)", "idd", "v(rfout)"]
 STEP = 4e-12
 
 
-def power_up(final_a=6e-3, step_a=3e-3, start_s=10e-9, tau_s=20e-9, vdd_v=1.2, output_v=0.05):
+def bench_grid(coarse_s=8.4e-9):
+    """Coarse steps up to 380 ns, then 4 ps, as the bench runs."""
+    coarse = np.arange(0.0, 380e-9 - 1e-15, coarse_s)
+    return np.concatenate([coarse, 380e-9 + even_grid(40e-9, STEP)])
+
+
+def power_up(final_a=6e-3, step_a=3e-3, start_s=10e-9, tau_s=20e-9, vdd_v=1.2, output_v=0.05, time=None):
     """Supply ramp, exponential settling from start_s, tone from 400 ns."""
-    time = even_grid(420e-9, STEP)
+    time = even_grid(420e-9, STEP) if time is None else time
     vdd = vdd_v * np.minimum(1.0, time / 10e-9)
     current = np.where(time < start_s, (final_a + step_a) * time / start_s,
                        final_a + step_a * np.exp(-(time - start_s) / tau_s))
@@ -34,8 +40,23 @@ def settle_answer(final_a=6e-3, step_a=3e-3, start_s=10e-9, tau_s=20e-9):
 # bench timing
 def test_timing_matches_bench():
     text = (ROOT / "benches" / "function.sp").read_text()
-    assert re.search(r"^tran\s+4p\s+420n\s+0\s+4p\s*$", text, re.MULTILINE)
+    commands = [line.strip() for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    # free step, stop, 4 ps from the stop on
+    sequence = ["set nostepsizelimit", "stop when time = 380n", "tran 4p 420n", "unset nostepsizelimit", "resume"]
+    start = commands.index(sequence[0])
+    assert commands[start:start + len(sequence)] == sequence
+    assert sum(line.startswith("tran") for line in commands) == 1
+    assert function.FINE_FROM_S == pytest.approx(380e-9)
+    assert function.FINE_FROM_S <= function.IDLE_WINDOW_S[0]
+    assert function.STEP_S == pytest.approx(4e-12)
     assert re.search(r"sin\(0\s+20m\s+5\.25e9\s+400n\)", text)
+    # step guide: corners every 2 ns, the last before the stop
+    guide = re.search(r"^vguide\s+(\S+)\s+0\s+pulse\(0 1 0 (\S+)n (\S+)n (\S+)n (\S+)n (\d+)\)\s*$", text, re.MULTILINE)
+    assert guide, "step guide of benches/function.sp"
+    rise, fall, width, period, count = (float(value) for value in guide.groups()[1:])
+    assert max(rise, fall, width, period - rise - fall - width) <= 2.0
+    assert count * period * 1e-9 <= function.FINE_FROM_S
+    assert sum(guide.group(1) in line.split() for line in commands) == 1, "the step guide drives nothing"
     assert function.TONE_STOP_S == pytest.approx(420e-9)
     assert function.TONE_START_S == pytest.approx(400e-9)
     assert function.IDLE_WINDOW_S[1] <= function.TONE_START_S
@@ -88,7 +109,42 @@ def test_last_excursion_counts():
     glitch = (time >= 150e-9) & (time <= 151e-9)
     current = np.where(glitch, current * 1.05, current)
     result = function.figures(time, vdd, current, out)
-    assert result["settle_ns"] == pytest.approx(151.004, abs=1e-6)
+    # 4.045 % outside at 151 ns, 0.957 % inside 4 ps later: 151 ns + 4 ps 4.045 / 5.002
+    assert result["settle_ns"] == pytest.approx(151.003235, abs=2e-6)
+
+
+# coarse power-up, as the bench runs
+@pytest.mark.parametrize("step_a", [3e-3, -3e-3])
+def test_coarse_power_up(step_a):
+    time = bench_grid()
+    # linear from 6 + step mA at 20 ns to 6 mA at 220 ns
+    current = 6e-3 + step_a * np.clip((220e-9 - time) / 200e-9, 0.0, 1.0)
+    vdd = np.full(time.size, 1.2)
+    out = np.where(time >= 400e-9, 0.05 * np.sin(OMEGA * (time - 400e-9)), 0.0)
+    result = function.figures(time, vdd, current, out)
+    # 1 % of 6 mA left at 220 ns - 200 ns 0.06 / 3
+    assert result["settle_ns"] == pytest.approx(216.0, abs=1e-6)
+    assert result["power_mw"] == pytest.approx(7.2, abs=1e-6)
+    assert result["gain_db"] == pytest.approx(10 * math.log10(25.0), abs=0.02)
+
+
+# exponential settling on the bench grid
+def test_coarse_exponential_settling():
+    time, vdd, current, out = power_up(time=bench_grid())
+    result = function.figures(time, vdd, current, out)
+    # samples at 84.0 ns (0.236 % outside) and 92.4 ns (0.187 % inside), 0.44 ns past 88.24 ns
+    assert result["settle_ns"] == pytest.approx(88.68, abs=0.01)
+    assert result["power_mw"] == pytest.approx(7.2, abs=1e-5)
+
+
+# coarse step after 380 ns
+@pytest.mark.parametrize("coarse_until", [381e-9, 405e-9, 419e-9])
+def test_coarse_fine_window_fails(coarse_until):
+    time = bench_grid()
+    drop = (time > coarse_until - 20e-12) & (time < coarse_until)
+    time, vdd, current, out = power_up(time=time[~drop])
+    with pytest.raises(MeasurementError, match="step"):
+        function.figures(time, vdd, current, out)
 
 
 # settled from the start

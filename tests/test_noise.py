@@ -168,13 +168,20 @@ def test_negative_spectrum_fails(tmp_path):
 
 
 def pad_deck(celsius, case="pad_6db.sp"):
-    """benches/noise.sp with a pad in the amplifier's place."""
+    """benches/noise.sp with a pad in the amplifier's place and the bench's own includes inlined."""
     bench = (ROOT / "benches" / "noise.sp").read_text()
     lines = bench.splitlines()
     assert lines.count(INCLUDE_LINE) == 1, "benches/noise.sp includes the amplifier once"
     pad = (CASES / case).read_text()
-    replacement = pad.rstrip("\n") + f"\n.temp {celsius}\n"
-    return "\n".join(replacement if line == INCLUDE_LINE else line for line in lines) + "\n"
+    deck = []
+    for line in lines:
+        if line == INCLUDE_LINE:
+            deck.append(pad.rstrip("\n") + f"\n.temp {celsius}")
+        elif line.startswith(".include "):
+            deck.append((ROOT / "benches" / line.split()[1]).read_text().rstrip("\n"))
+        else:
+            deck.append(line)
+    return "\n".join(deck) + "\n"
 
 
 def run_pad(tmp_path, celsius, case="pad_6db.sp"):

@@ -13,7 +13,7 @@ from lna.data import MeasurementError
 
 LEVELS = np.arange(-30, -17, 1.0)
 OMEGA = 2 * math.pi * 5.25e9
-NAMES = ["time", "v(rfout)", "v(xdut.drain)", "v(xdut.xcore.mid)"]
+NAMES = ["time", "v(rfout)", "v(xdut.drain)", "v(xdut.xcore.mid)", "v(xdut.src)"]
 # available power to EMF to output: G = 20 log10(Av) + 6.0206
 MATCH_DB = 10 * math.log10(4.0)
 
@@ -134,52 +134,8 @@ def test_bad_sweep_fails(levels, gains):
         p1db.compression_point(levels, gains)
 
 
-def tone(time, amplitude, phase=0.0):
-    return amplitude * np.sin(OMEGA * time + phase)
-
-
-# tone amplitude, fine grid
-@pytest.mark.parametrize("phase", [0.0, 1.0, math.pi / 2])
-def test_tone_amplitude_fine(phase):
-    time = even_grid(10e-9, 1e-12)
-    value = 0.3 + tone(time, 0.25, phase) + 0.1 * np.sin(2 * OMEGA * time + 0.4) + 0.05 * np.sin(3 * OMEGA * time)
-    start, stop = 4e-9, 4e-9 + 21 / 5.25e9
-    assert p1db.tone_amplitude(time, value, start, stop, max_step=1e-12) == pytest.approx(0.25, rel=2e-4)
-
-
-# tone amplitude, bench grid
-def test_tone_amplitude_bench_grid():
-    time = even_grid(10e-9, 4e-12)
-    value = tone(time, 0.25)
-    start, stop = 4e-9, 4e-9 + 21 / 5.25e9
-    # linear resampling loses about 0.15 %
-    assert p1db.tone_amplitude(time, value, start, stop) == pytest.approx(0.25, rel=3e-3)
-
-
-# partial cycle window
-def test_partial_window_fails():
-    time = even_grid(10e-9, 4e-12)
-    with pytest.raises(MeasurementError, match="whole"):
-        p1db.tone_amplitude(time, tone(time, 0.25), 4e-9, 4e-9 + 20.5 / 5.25e9)
-
-
-# window past the data
-def test_window_past_data_fails():
-    time = even_grid(10e-9, 4e-12)
-    with pytest.raises(MeasurementError, match="too few"):
-        p1db.tone_amplitude(time, tone(time, 0.25), 8e-9, 8e-9 + 21 / 5.25e9)
-
-
-# coarse grid
-@pytest.mark.parametrize("step", [5e-12, 8e-12])
-def test_coarse_grid_fails(step):
-    time = even_grid(10e-9, step)
-    with pytest.raises(MeasurementError, match="step"):
-        p1db.tone_amplitude(time, tone(time, 0.25), 4e-9, 4e-9 + 21 / 5.25e9)
-
-
 def stepped_waveform(gains_db, step=4e-12):
-    """Output, drain and mid of the stepped bench for known gains per level."""
+    """Output, drain, mid and src of the stepped bench for known gains per level."""
     time = even_grid(78e-9, step)
     emf = p1db.source_amplitude(LEVELS)
     output = emf * 10 ** ((np.asarray(gains_db) - MATCH_DB) / 20)
@@ -195,18 +151,19 @@ def stepped_waveform(gains_db, step=4e-12):
     out = 0.05 + output_envelope * np.sin(OMEGA * time) + 0.1 * output_envelope * np.sin(2 * OMEGA * time + 0.3)
     drain_node = 1.1 - drain_envelope * np.sin(OMEGA * time)
     mid_node = 0.4 - 0.05 * np.sin(OMEGA * time)
-    return time, out, drain_node, mid_node
+    src_node = np.full(time.size, 0.05)
+    return time, out, drain_node, mid_node, src_node
 
 
 def write_stepped(path, gains_db, step=4e-12):
-    time, out, drain, mid = stepped_waveform(gains_db, step)
-    return write_wrdata(path, NAMES, time, [out, drain, mid])
+    time, *nodes = stepped_waveform(gains_db, step)
+    return write_wrdata(path, NAMES, time, nodes)
 
 
 # figures on the stepped waveform
 def test_figures_of_stepped_waveform():
-    time, out, drain, mid = stepped_waveform(knee_gains())
-    result, compressed = p1db.figures(time, out, drain, mid)
+    time, out, drain, mid, src = stepped_waveform(knee_gains())
+    result, compressed = p1db.figures(time, out, drain, mid, src)
     assert compressed is True
     assert result["ip1db_dbm"] == pytest.approx(-21.4, abs=0.01)
     assert result["gain_low_db"] == pytest.approx(14.0, abs=0.02)
@@ -214,6 +171,68 @@ def test_figures_of_stepped_waveform():
     assert result["drain_pk_v"] == pytest.approx(0.2, rel=3e-3)
     # least drain - mid at the top level's trough
     assert result["m2_vds_min_v"] == pytest.approx(0.7 - (0.2 * 10 ** (4 / 20) - 0.05), abs=1e-6)
+    # at the top level's crest: 0.45 - 0.05, 1.1 + 0.317, 0.7 + 0.317 - 0.05
+    assert result["m1_vds_max_v"] == pytest.approx(0.40, abs=1e-6)
+    assert result["drain_max_v"] == pytest.approx(1.1 + 0.2 * 10 ** (4 / 20), abs=1e-6)
+    assert result["m2_vds_max_v"] == pytest.approx(0.65 + 0.2 * 10 ** (4 / 20), abs=1e-6)
+
+
+def spikes(order):
+    """Flat nodes (drain 1.1, mid 0.4, src 0.05 V) with one-sample spikes.
+
+    In the last level's window (74 to 78 ns): drain +0.3 and +0.2 V, a mid
+    step of +0.06 V and a src dip of -0.04 or -0.08 V, placed in the given
+    order. Outside it, larger ones that must not count."""
+    time = even_grid(78e-9, 4e-12)
+    drain, mid, src = np.full(time.size, 1.1), np.full(time.size, 0.4), np.full(time.size, 0.05)
+
+    def at(t):
+        return int(round(t / 4e-12))
+
+    first, second = (0.3, 0.2) if order == "high_first" else (0.2, 0.3)
+    drain[at(74.5e-9)] += first
+    drain[at(77.9e-9)] += second
+    mid[at(75.0e-9)] += 0.06
+    src[at(76.0e-9)] -= 0.04 if order == "high_first" else 0.08
+    # before the window, one sample out
+    drain[at(73.996e-9)] += 1.0
+    mid[at(40e-9)] += 0.5
+    src[at(20e-9)] -= 0.5
+    return time, drain, mid, src
+
+
+# stress over the last window, both orders
+@pytest.mark.parametrize("order", ["high_first", "high_last"])
+def test_stress_known_peaks(order):
+    time, drain, mid, src = spikes(order)
+    result = p1db.stress(time, drain, mid, src, *p1db.level_windows()[-1])
+    assert result["drain_max_v"] == pytest.approx(1.4, abs=1e-12)
+    assert result["m2_vds_max_v"] == pytest.approx(1.0, abs=1e-12)
+    # mid step: 0.46 - 0.05; src dip: 0.4 - 0.01 or 0.4 + 0.03
+    assert result["m1_vds_max_v"] == pytest.approx(0.41 if order == "high_first" else 0.43, abs=1e-12)
+
+
+# stress on a file through main
+def test_main_prints_stress(tmp_path, capsys):
+    time, out, *_ = stepped_waveform(knee_gains())
+    _, drain, mid, src = spikes("high_last")
+    path = write_wrdata(tmp_path / "p1db.txt", NAMES, time, [out, drain, mid, src])
+    assert p1db.main([str(path)]) == 0
+    printed = figures_printed(capsys.readouterr().out)
+    assert printed["drain_max_v"] == pytest.approx(1.4, abs=1e-6)
+    assert printed["m2_vds_max_v"] == pytest.approx(1.0, abs=1e-6)
+    assert printed["m1_vds_max_v"] == pytest.approx(0.43, abs=1e-6)
+    # the whole run: 1.1 - 0.9 at 40 ns
+    assert printed["m2_vds_min_v"] == pytest.approx(0.2, abs=1e-6)
+    assert printed["ip1db_dbm"] == pytest.approx(-21.4, abs=0.01)
+
+
+# stress window past the data
+def test_stress_window_past_data_fails():
+    time, drain, mid, src = spikes("high_first")
+    keep = time <= 77e-9
+    with pytest.raises(MeasurementError):
+        p1db.stress(time[keep], drain[keep], mid[keep], src[keep], *p1db.level_windows()[-1])
 
 
 # main on the stepped file
@@ -253,11 +272,11 @@ def test_main_coarse_grid_fails(tmp_path):
 
 # one sample dropped
 def test_gap_in_window_fails():
-    time, out, drain, mid = stepped_waveform(knee_gains())
+    time, out, drain, mid, src = stepped_waveform(knee_gains())
     keep = np.ones(time.size, dtype=bool)
     keep[int(round(40e-9 / 4e-12))] = False
     with pytest.raises(MeasurementError, match="step"):
-        p1db.figures(time[keep], out[keep], drain[keep], mid[keep])
+        p1db.figures(time[keep], out[keep], drain[keep], mid[keep], src[keep])
 
 
 # truncated at a row boundary
@@ -278,10 +297,14 @@ def test_main_cut_row_fails(tmp_path):
 
 
 # missing column
-def test_main_missing_column_fails(tmp_path):
-    time, out, drain, mid = stepped_waveform(knee_gains())
-    path = write_wrdata(tmp_path / "p1db.txt", ["time", "v(rfout)", "v(xdut.drain)"], time, [out, drain])
+@pytest.mark.parametrize("missing", NAMES[1:])
+def test_main_missing_column_fails(tmp_path, capsys, missing):
+    time, *nodes = stepped_waveform(knee_gains())
+    names = [name for name in NAMES if name != missing]
+    kept = [node for name, node in zip(NAMES[1:], nodes) if name != missing]
+    path = write_wrdata(tmp_path / "p1db.txt", names, time, kept)
     assert p1db.main([str(path)]) != 0
+    assert missing in capsys.readouterr().err
 
 
 # missing file

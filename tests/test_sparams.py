@@ -97,6 +97,98 @@ def test_rollett_k(s11, s21, s12, s22, expected):
     assert k[0] == pytest.approx(expected, abs=1e-12)
 
 
+# Edwards-Sinsky mu by hand
+@pytest.mark.parametrize("s11, s21, s12, s22, expected", [
+    # matched pad: 1 / |S12 S21|
+    (0, 0.5, 0.5, 0, 4.0),
+    # isolator-like, unilateral: 1 / |S22|
+    (0.2, 3.0, 0, 0.25, 4.0),
+    (0.6j, 3.0, 0, -0.5, 2.0),
+    # |S22| > 1: 1 / (1.2 + 0.02)
+    (0, 2.0, 0.01, 1.2, 1 / 1.22),
+    # delta = -0.2 + 0.2j, |S22 - delta S11*| = |0.1 + 0.3j|: 0.75 / (0.316228 + 0.2)
+    (0.5, 2.0, 0.1, 0.4j, 1.452847),
+    # delta = 0.61, |0.9 - 0.549| = 0.351: 0.19 / (0.351 + 0.2)
+    (0.9, 2.0, 0.1, 0.9, 0.344828),
+])
+def test_edwards_sinsky_mu(s11, s21, s12, s22, expected):
+    mu = sparams.edwards_sinsky_mu(two_port(s11, s21, s12, s22, points=1))
+    assert mu[0] == pytest.approx(expected, abs=1e-6)
+
+
+# S11 and S22 do not swap in mu
+def test_mu_is_the_load_plane():
+    # mu' of this two-port is 1 / |S11| = 2.5, mu is 1 / |S22| = 4
+    s = two_port(0.4, 3.0, 0, 0.25, points=1)
+    assert sparams.edwards_sinsky_mu(s)[0] == pytest.approx(4.0, abs=1e-12)
+
+
+# unilateral and matched at the output
+def test_mu_of_isolator_is_infinite():
+    assert sparams.edwards_sinsky_mu(two_port(0.3, 3.0, 0, 0, points=1))[0] == math.inf
+
+
+# lossless reflection on a unilateral two-port
+def test_mu_undefined_fails():
+    with pytest.raises(MeasurementError):
+        sparams.edwards_sinsky_mu(two_port(1.0, 3.0, 0, 0, points=1))
+
+
+def flat():
+    """S11 1e-6, S21 2, S12 0.01, S22 0.1: mu = 1 / 0.12, K = 24.76, S22 -20 dB."""
+    return two_port(1e-6, 2.0, 0.01, 0.1)
+
+
+def place(s, index, s11, s21, s12, s22):
+    s[index] = [[s11, s12], [s21, s22]]
+    return s
+
+
+# stability figures at the sweep's ends, both orders
+@pytest.mark.parametrize("order", ["low_last", "low_first"])
+def test_stability_worst_of_both_ends(tmp_path, order):
+    frequency = sparams.sweep()
+    stable, unstable = (0.5, 2.0, 0.1, 0.4j), (0.9, 2.0, 0.1, 0.9)
+    first, last = (stable, unstable) if order == "low_last" else (unstable, stable)
+    s = place(place(flat(), 0, *first), -1, *last)
+    result = sparams.figures(*sparams.read(write_touchstone(tmp_path / "ends.s2p", frequency, s)))
+    worst_ghz = 40.0 if order == "low_last" else 0.1
+    assert result["mu_min"] == pytest.approx(0.344828, abs=1e-6)
+    assert result["mu_min_ghz"] == pytest.approx(worst_ghz, abs=1e-9)
+    assert result["s22_peak_db"] == pytest.approx(20 * math.log10(0.9), abs=1e-6)
+    assert result["s22_peak_ghz"] == pytest.approx(worst_ghz, abs=1e-9)
+    # K only up to 20 GHz: K = 1.675 at 0.1 GHz, or -0.61975 there
+    if order == "low_last":
+        assert result["k_min"] == pytest.approx(1.675, abs=1e-6)
+    else:
+        assert result["k_min"] == pytest.approx(-0.61975, abs=1e-6)
+    assert result["k_min_ghz"] == pytest.approx(0.1, abs=1e-9)
+    assert result["s21_min_db"] == pytest.approx(20 * math.log10(2.0), abs=1e-6)
+
+
+# |S22| > 1 above 20 GHz
+def test_output_gain_beyond_k_span(tmp_path):
+    s = place(flat(), index_of(30e9), 0, 2.0, 0.01, 1.2)
+    result = sparams.figures(*sparams.read(write_touchstone(tmp_path / "s22.s2p", sparams.sweep(), s)))
+    assert result["mu_min"] == pytest.approx(1 / 1.22, abs=1e-6)
+    assert result["mu_min"] < 1
+    assert result["mu_min_ghz"] == pytest.approx(30.0, abs=1e-9)
+    assert result["s22_peak_db"] == pytest.approx(20 * math.log10(1.2), abs=1e-6)
+    assert result["s22_peak_ghz"] == pytest.approx(30.0, abs=1e-9)
+    # K there is -10.99, outside the row's span
+    assert result["k_min"] == pytest.approx(24.76, abs=1e-6)
+
+
+# K span ends at 20 GHz, included
+@pytest.mark.parametrize("ghz, expected_k", [(20.0, 1.675), (20.01, 24.76)])
+def test_k_span_edge(tmp_path, ghz, expected_k):
+    s = place(flat(), index_of(ghz * 1e9), 0.5, 2.0, 0.1, 0.4j)
+    result = sparams.figures(*sparams.read(write_touchstone(tmp_path / "edge.s2p", sparams.sweep(), s)))
+    assert result["k_min"] == pytest.approx(expected_k, abs=1e-6)
+    assert result["mu_min"] == pytest.approx(1.452847, abs=1e-6)
+    assert result["mu_min_ghz"] == pytest.approx(ghz, abs=1e-9)
+
+
 # matched pad file
 def test_matched_pad_file(tmp_path):
     frequency = sparams.sweep()
@@ -108,6 +200,7 @@ def test_matched_pad_file(tmp_path):
     assert result["s11_max_db"] == pytest.approx(-120.0, abs=1e-6)
     assert result["s22_max_db"] == pytest.approx(-120.0, abs=1e-6)
     assert result["k_min"] == pytest.approx(2.125, abs=1e-6)
+    assert result["mu_min"] == pytest.approx(4.0, abs=1e-4)
 
 
 # worst on either band edge
@@ -209,7 +302,7 @@ def test_cut_at_row_boundary_fails(tmp_path):
     lines = good_text(tmp_path).splitlines()
     path = tmp_path / "short.s2p"
     path.write_text("\n".join(lines[:-10]) + "\n")
-    with pytest.raises(MeasurementError, match="1981 frequencies"):
+    with pytest.raises(MeasurementError, match="3981 frequencies"):
         sparams.read(path)
     assert sparams.main([str(path)]) != 0
 

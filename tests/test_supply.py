@@ -6,6 +6,7 @@ import math
 import numpy as np
 import pytest
 
+from benchfiles import ROOT
 from lna import supply
 from lna.data import MeasurementError
 
@@ -62,3 +63,31 @@ def test_missing_file_fails(tmp_path, capsys):
     status, figures = run(tmp_path / "supply.txt", capsys)
     assert status != 0
     assert not figures
+
+
+def elements(lines):
+    return [line.split() for line in lines if line.strip() and not line.lstrip().startswith(("*", "."))]
+
+
+def lna_subckt():
+    """Ports, includes and element lines of subckt lna in netlist/lna.sp."""
+    lines = (ROOT / "netlist" / "lna.sp").read_text().splitlines()
+    heads = [number for number, line in enumerate(lines) if line.split()[:2] == [".subckt", "lna"]]
+    assert len(heads) == 1, "netlist/lna.sp defines subckt lna once"
+    end = next(number for number in range(heads[0], len(lines)) if lines[number].split()[:1] == [".ends"])
+    includes = [line.split()[1] for line in lines if line.split()[:1] == [".include"]]
+    return lines[heads[0]].split()[2:], includes, elements(lines[heads[0] + 1:end])
+
+
+# supply.sp mirrors lna.sp
+def test_bench_mirrors_lna():
+    ports, includes, body = lna_subckt()
+    assert "vss" in ports
+    bench = (ROOT / "benches" / "supply.sp").read_text().splitlines()
+    bench_includes = [line.split()[1] for line in bench if line.split()[:1] == [".include"]]
+    for name in includes:
+        assert "../netlist/" + name in bench_includes, f"benches/supply.sp does not include {name}"
+    written = {fields[0]: fields for fields in elements(bench)}
+    for fields in body:
+        expected = ["0" if field == "vss" else field for field in fields]
+        assert written.get(fields[0]) == expected, f"benches/supply.sp: {fields[0]} differs from netlist/lna.sp"

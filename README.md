@@ -75,14 +75,16 @@ make test         # the known-answer tests of the measurement code (pytest)
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that
 everything that failed stands in signoff/pending.
 
-Single benches at one corner, supply and temperature:
+Single benches at one corner, at its own supply and temperature unless VDD (V) or TEMP (C) is
+given. Each run lands in build/BENCH/CORNER[_VDDV][_TEMPC]:
 
 ```
-make sparams CORNER=ss_hot VDD=1.08 TEMP=85   # Touchstone file in build/touchstone/
+make sparams CORNER=ss_hot VDD=1.2 TEMP=27    # Touchstone file build/touchstone/lna_ss_hot_1.2V_27C.s2p
 make nf CORNER=tt
-make budget CORNER=tt                         # noise shares beside .noise's total
+make budget CORNER=tt                         # noise shares beside .noise's total (schematic)
 make sourcepull CORNER=tt                     # noise parameters: NFmin, Rn, Zopt
-make p1db CORNER=ff_cold
+make p1db CORNER=ff_cold                      # compression and device stress at -18 dBm
+make function CORNER=ss_cold                  # power-up, idle power, gain of a -30 dBm tone
 make supply CORNER=tt                         # Z(vddc) with the bond wire
 make coils                                    # netlist/coils.sp from lna/coils.py
 ```
