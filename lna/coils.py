@@ -12,13 +12,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-F0_HZ = 5.25e9
+from lna.rf import F0_HZ
 
 # coils of the amplifier, in nH
 COILS = {
-    "coil_lg": 2.63,
-    "coil_ls": 0.42,
-    "coil_ld": 1.90,
+    "coil_lg": 2.31,
+    "coil_ls": 0.365,
+    "coil_ld": 2.10,
 }
 
 

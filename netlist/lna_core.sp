@@ -1,36 +1,44 @@
 * lna_core.sp  drawn core of the 5.25 GHz amplifier
 * ----------------------------------------------------------------------------
 * Hand-written. Figures beside the devices are from tt runs of the schematic.
+* M1 and M2 are written per finger on the kit's RF model, as the extraction
+* simulates them: w is one finger, ng=1, m counts the fingers.
 
 .subckt lna_core in src drain out vdd vddc iref vss
 
 * ---- input stage ------------------------------------------------------------
-* minimum L for fT; 48 fingers of 3.4 um, so Mb is two of the same
-* (4.2 mA: gm 40 mS, Cgg 200 fF)
-xm1   mid   g     src   vss  sg13_lv_nmos w=163.2u l=0.13u ng=48
+* minimum L for fT; 68 fingers of 2.4 um carry 5.7 mA, so that gm / (Cgs + Cex)
+* gives the gain on the RF model (gm 47 mS); Mb is two of the same fingers
+xm1   mid   g     src   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 m=68 rfmode=1
 
-* cascode, gate on vddc; 1.12 x M1 leaves M1 0.36 V of Vds at ss_cold
-xm2   drain vddc  mid   vss  sg13_lv_nmos w=183.6u l=0.13u ng=54
+* cascode, gate on vddc; 48 fingers keep the drain's capacitance low and still
+* leave M1 0.26 V of Vds at ss_cold, above its Vdsat of 0.20 V
+xm2   drain vddc  mid   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 m=48 rfmode=1
 
-* Cex sets the input Q. With M1's Cgs and Miller-doubled Cgd it makes the
-* 300 fF that resonates with Lg + Ls (3.05 nH) at 5.25 GHz, so that
-* fT' = gm / (2 pi 300 fF) = 21 GHz and Re Zin = 2 pi fT' Ls = 56 ohm before
-* the coils' losses. M1's width is set by the current; Cex trims the input Q,
-* and the sourcepull bench puts Zopt at 51.7 - j3.3 ohm at tt.
-xcex  g     src   cap_cmim w=3.95u l=3.95u
+* damped bypass at M2's gate strap: 5.1 pF in series with 10 ohm, near
+* sqrt(L / C) for a strap of 0.3 to 1 nH, so the strap cannot resonate
+xcg2  vddc  byp   cap_cmim w=58u l=58u
+xrbyp byp   vss   vss   rppd w=16u l=0.5u b=0
 
-* DC block, 2.4 pF: eight times the input capacitance
+* Cex sets the input Q. M1's Cgs and Miller Cgd with Cex resonate with
+* Lg + Ls (2.68 nH) at 5.25 GHz, and Re Zin = gm Ls / (Cgs + Cex) is 50 ohm
+* with the coils' losses. Cex is 21 fF, a tenth of the input capacitance:
+* it trims the input Q, and with it the noise match, without resizing M1.
+xcex  g     src   cap_cmim w=3.7u l=3.7u
+
+* DC block, 2.4 pF: ten times the input capacitance
 xcin  in    g     cap_cmim w=40u l=40u
 
 * ---- output tap ---------------------------------------------------------------
-* 330 fF and 500 fF: with M2's drain they tune Ld and step the 50 ohm port
-* (with its 50 fF) up to Ld's Rp of 770 ohm
-xc1   drain out   cap_cmim w=14.84u l=14.84u
-xc2   out   vss   cap_cmim w=18.23u l=18.23u
+* 227 fF and 220 fF: with M2's drain they tune Ld and step the 50 ohm port
+* (with its 50 fF) up to Ld's Rp
+xc1   drain out   cap_cmim w=12.26u l=12.26u
+xc2   out   vss   cap_cmim w=12.06u l=12.06u
 
 * ---- bias ---------------------------------------------------------------------
-* replica, 1/24 of M1; 200 uA sets 4.2 mA (below 24 x, M1 has more Vds)
-xmb   iref  iref  vss   vss  sg13_lv_nmos w=6.8u l=0.13u ng=2
+* replica, 2 of M1's 68 fingers; 200 uA sets 5.7 mA (above 34 x, since M1
+* has more Vds than the diode)
+xmb   iref  iref  vss   vss  sg13_lv_nmos w=4.8u l=0.13u ng=2
 
 * 16 kohm: noise share 0.01 of F - 1; settles with Cin in 270 ns
 xrb   iref  g     vss   rppd w=0.5u l=30u b=0
@@ -41,7 +49,7 @@ xcb   iref  vss   cap_cmim w=30u l=30u
 * ---- supply -------------------------------------------------------------------
 * damping in series with the bond wire, about 5 ohm against sqrt(1 nH / 22 pF)
 * of 6.7 ohm: the wire's resonance with Cdec peaks at 10 ohm near 1 GHz, vddc
-* stays an AC ground at 5.25 GHz (0.2 ohm) and drops 20 mV
+* stays an AC ground at 5.25 GHz (0.2 ohm) and drops 30 mV
 xrd   vdd   vddc  vss   rppd w=40u l=0.5u b=0
 
 * vddc decap, three plates of 7.35 pF
