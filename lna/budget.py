@@ -37,9 +37,10 @@ GROUPS = (
     ("lg_series", ("xdut", "xlg", "r1")),
     ("lg_rfin_sub", ("xdut", "xlg", "rsa")),
     ("lg_gate_sub", ("xdut", "xlg", "rsb")),
-    # line from Lg to the core, gate bars
+    # line from Lg to the core
     ("input_line", ("xdut", "rw_in")),
-    ("input_line", ("xdut", "rgate")),
+    # gate bars and feed strap, the estimate in the input loop
+    ("gate_estimate", ("xdut", "rgate")),
     ("m1", ("xdut", "xcore", "xm1")),
     ("m2", ("xdut", "xcore", "xm2")),
     # damped bypass of M2's gate
