@@ -67,3 +67,17 @@ signoff: setup coils
 
 clean:
 	rm -rf build
+
+# ---- layout of the core ----
+.PHONY: layout pex
+
+# the kit's KLayout Python: $PYTHON_EXE, or python3 when it has klayout.db
+KLAYOUT_PYTHON ?= $(shell for p in $$PYTHON_EXE python3; do $$p -c 'import klayout.db' 2>/dev/null && { echo $$p; break; }; done)
+
+# build/gds/lna_core.gds from the PCell script (never committed)
+layout:
+	$(KLAYOUT_PYTHON) layout/lna_core.py --out build/gds/lna_core.gds
+
+# build/extracted/lna_core.spice, the netlist the benches simulate
+pex: layout
+	signoff extract signoff/lna_core.toml lna_core

@@ -3,7 +3,6 @@
 
 .include ../netlist/coils.sp
 .include ../netlist/lna_core.sp
-.include ../netlist/lna_core_wires.sp
 .include power.inc
 
 * The body of subckt lna (netlist/lna.sp) written out with vss as 0, since a
@@ -22,20 +21,19 @@ lw_in   lg_b   wi     0.030n
 rw_in   wi     gr     0.11
 cw_in1  lg_b   0      2.1f
 cw_in2  gr     0      2.1f
-lw_dr   drain  wd     0.030n
+lw_dr   drain  wd     0.105n
 rw_dr   wd     ld_b   0.11
 cw_dr1  drain  0      2.1f
 cw_dr2  ld_b   0      2.1f
 lw_vc   vddc   wv     0.030n
 rw_vc   wv     ld_a   0.11
 cw_vc1  ld_a   0      2.1f
-lw_out  out    wo     0.030n
+lw_out  out    wo     0.115n
 rw_out  wo     rfout  0.11
 cw_out1 out    0      2.1f
 cw_out2 rfout  0      2.1f
-rgate   gr     in     0.19
+rgate   gr     in     0.59
 xcore   in src drain out vcore vddc iref 0 lna_core
-xwires  in src drain out vcore vddc iref 0 lna_core_wires
 
 * 50 ohm terminations
 rsrc rfin 0 50
