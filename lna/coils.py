@@ -16,8 +16,8 @@ from lna.rf import F0_HZ
 
 # coils of the amplifier, in nH
 COILS = {
-    "coil_lg": 2.31,
-    "coil_ls": 0.365,
+    "coil_lg": 2.69,
+    "coil_ls": 0.41,
     "coil_ld": 2.10,
 }
 

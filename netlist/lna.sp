@@ -25,7 +25,7 @@ xld    ld_a   ld_b   vss coil_ld
 * also run inside the core (125 um and 141 um of TopMetal2); the extraction
 * holds their capacitance, and their inductance is added here.
 
-* src to Ls, 30 um: Ls is only 0.365 nH, so this line is kept shortest
+* src to Ls, 30 um: Ls is only 0.41 nH, so this line is kept shortest
 lw_src  src    ws     0.018n
 rw_src  ws     ls_a   0.07
 cw_src1 src    vss    1.3f

@@ -1,6 +1,7 @@
 * lna_core.sp  drawn core of the 5.25 GHz amplifier
 * ----------------------------------------------------------------------------
-* Hand-written. Figures beside the devices are from tt runs of the schematic.
+* Hand-written. Figures beside the devices are from tt runs, of the schematic
+* for operating points and of the extracted core for the trims.
 * M1 and M2 are written per finger on the kit's RF model, as the extraction
 * simulates them: w is one finger, ng=1, m counts the fingers.
 
@@ -21,19 +22,19 @@ xcg2  vddc  byp   cap_cmim w=58u l=58u
 xrbyp byp   vss   vss   rppd w=16u l=0.5u b=0
 
 * Cex sets the input Q. M1's Cgs and Miller Cgd with Cex resonate with
-* Lg + Ls (2.68 nH) at 5.25 GHz, and Re Zin = gm Ls / (Cgs + Cex) is 50 ohm
+* Lg + Ls (3.10 nH) at 5.25 GHz, and Re Zin = gm Ls / (Cgs + Cex) is 50 ohm
 * with the coils' losses. Cex is 21 fF, a tenth of the input capacitance:
 * it trims the input Q, and with it the noise match, without resizing M1.
 xcex  g     src   cap_cmim w=3.7u l=3.7u
 
-* DC block, 2.4 pF: ten times the input capacitance
+* DC block, 2.4 pF: eight times the input capacitance
 xcin  in    g     cap_cmim w=40u l=40u
 
 * ---- output tap ---------------------------------------------------------------
-* 227 fF and 220 fF: with M2's drain they tune Ld and step the 50 ohm port
-* (with its 50 fF) up to Ld's Rp
-xc1   drain out   cap_cmim w=12.26u l=12.26u
-xc2   out   vss   cap_cmim w=12.06u l=12.06u
+* 275 fF and 310 fF: with M2's drain they tune Ld and step the 50 ohm port
+* (with its 50 fF) up to Ld's Rp; trimmed on the extracted core
+xc1   drain out   cap_cmim w=13.49u l=13.49u
+xc2   out   vss   cap_cmim w=14.32u l=14.32u
 
 * ---- bias ---------------------------------------------------------------------
 * replica, 2 of M1's 68 fingers; 200 uA sets 5.7 mA (above 34 x, since M1

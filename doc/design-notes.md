@@ -1,9 +1,12 @@
 # gigacascode-lna: design notes
 
-Each note records a design failure met while sizing the first cut, with its cause and its fix.
-Figures named "tuning sweep" come from hand-run ngspice decks of the same circuit with the kit's
-corner libraries (typical unless named), outside the project; figures named by a bench come from
-`signoff sim signoff/lna.toml BENCH` on the schematic.
+Each note records a design failure, with its cause and its fix. Notes 1 to 5 were met while
+sizing the first cut, on the kit's default MOS model; notes 6 on were met while re-centring the
+amplifier on the kit's RF device model and drawing the core. Figures named "tuning sweep" come
+from hand-run ngspice decks of the same circuit with the kit's corner libraries, outside the
+project; they reproduce the sparams and noise benches to the printed digit on the same netlist.
+Figures named by a bench come from `signoff sim signoff/lna.toml BENCH` or `signoff run`, on the
+schematic unless the note says extracted.
 
 ## 1. Replica drew half the core current
 
@@ -59,3 +62,132 @@ noise_match holds that excess to 0.2 dB at every corner.
 netlist/lna_core_wires.sp has the core's ports and nothing else, so the gate net g and the
 cascode node mid get no wire estimate on the schematic. Their capacitance will come with
 extraction. The port nets in, src, drain and out get 10 to 15 fF each.
+
+## 6. The rows rested on the default MOS model
+
+The first cut simulated M1 and M2 on the kit's default model (rfmode=0), which has no gate
+resistance, no non-quasi-static charge and no substrate network. The table gives the first cut's
+figures in the three forms (tuning sweep, first-cut sizes and wire estimates). The band centre is
+the frequency of the S21 peak.
+
+| Form | Corner | S21 min (dB) | NF max (dB) | S11 max (dB) | Band centre (GHz) |
+|---|---|---|---|---|---|
+| rfmode=0, ng = fingers | tt | 14.51 | 1.98 | -11.37 | 5.19 |
+| rfmode=0, ng = fingers | ss_hot | 13.39 | 2.40 | -11.18 | 5.09 |
+| rfmode=1, ng = fingers | tt | 10.06 | 4.12 | -12.48 | 4.95 |
+| rfmode=1, ng = fingers | ss_hot | 9.05 | 4.71 | -13.04 | 4.90 |
+| rfmode=1, per finger | tt | 11.53 | 2.40 | -10.91 | 4.95 |
+| rfmode=1, per finger | ss_hot | 10.02 | 2.93 | -10.47 | 4.85 |
+
+With ng = fingers the RF model holds its fixed 40 ohm of gate resistance once for the whole
+device. The extraction splits the device into single fingers, each with rfmode=1, so the
+schematic now writes M1 and M2 in that form (w one finger, ng=1, m fingers). The single fingers
+also hold more gate capacitance, which moved the band centre down by about 250 MHz.
+
+## 7. Re-centring on the RF model
+
+On the RF model per finger the first cut missed S21 at every corner (11.53 dB at tt). The fix is
+a full re-sizing, searched over M1's finger count and width, M2's finger count, Cex, the tap and
+the three coils, for the best worst-case S21 over tt, ss_hot, ff_cold and ss_cold together, with
+S11 and S22 held 1 dB inside their rows, NF under 3 dB and the core current under 6.3 mA at tt
+(tuning sweep, with estimated loads of 10 to 25 fF on every RF net, including g and mid, and the
+line estimates of note 9). The result:
+- M1 is 68 fingers of 2.4 um (the first cut's 163 um in narrower fingers). Mb stays two
+  fingers, so the mirror ratio is 34 and the core carries 5.5 mA at tt (5.68 mA from the supply
+  with the reference, 6.81 mW; function bench, tt).
+- M2 is 48 fingers, which keeps the drain's capacitance down and still leaves M1 0.26 V of Vds
+  at ss_cold against its Vdsat of 0.20 V (operating point, tuning sweep).
+- Lg is 2.31 nH, Ls 0.365 nH and Ld 2.10 nH, the longest drain coil whose self-resonance stays
+  above 10.5 GHz. The tap is 227 fF and 220 fF.
+
+The schematic then gives S21 of 13.90 dB at tt and 12.51 dB at ss_hot, the worst corner, with NF
+2.09 and 2.66 dB (`signoff run signoff/lna.toml`, schematic). The budget of 13 dB at the worst
+corner before the layout is not reached. The search settled between 12.4 and 12.5 dB at ss_hot
+for every finger width from 2.35 to 2.7 um and every count from 60 to 70, and the gain there is
+bound by the current: gain goes as gm squared at a fixed Cgs + Cex, and the core current is
+held at 6 mA. The search drove Cex to its smallest plate again (note 4). Cex was held at 21 fF,
+a tenth of the input capacitance, so that it still trims the input Q. That floor costs about
+0.25 dB of S21 at ss_hot (12.67 dB without it, 64 fingers of 2.55 um, tuning sweep).
+
+## 8. Gate resistance the extraction cannot see
+
+The extraction gives capacitance only, so the drawn gate's resistance was bounded by hand from
+the kit's sheet resistances (silicided poly 7 ohm/sq, 15 ohm a poly contact, Metal1 0.11 ohm/sq,
+9 ohm a Via1). Each of M1's fingers is 2.4 um by 0.13 um (18.5 squares) and contacted at both
+ends, which gives 7 x 18.5 / 12 = 10.8 ohm of distributed poly and 7.5 ohm of contacts, 18.3
+ohm a finger and 0.27 ohm for 68 fingers in parallel. The RF model already holds RGO = 40 ohm and
+RSHG = 3 ohm/sq a finger, about 45 ohm a finger and 0.66 ohm for the device, more than the
+fingers' own resistance. What the model cannot hold is the gate bars and the strap that feeds
+them (0.21 ohm), so that resistance is the estimate. It sits in the input loop in netlist/lna.sp
+(rgate), scaled by (Cgs / (Cgs + Cex))^2 = 0.90 since Cex's share of the loop current never
+crosses the gate: 0.19 ohm. Its share of F - 1 is 0.0027 at tt (budget bench, schematic).
+
+## 9. Lines between the core and the coils
+
+The coils sit outside the drawn core, so the lines from its edge to them are in neither the
+extraction nor the coil models. netlist/lna.sp holds each as series L, R and capacitance to the
+substrate, for TopMetal2 5 um wide: 0.6 nH/mm, 11 mohm/sq and 0.085 fF/um, half at each end.
+The floorplan puts src at the core's edge nearest Ls, so its line is 30 um (0.018 nH). The
+lines to Lg, Ld, vddc and the output are 50 um each (0.030 nH). The line estimates stay after
+the core is drawn.
+
+## 10. The cascode gate's strap
+
+Series inductance between M2's gate and its decap makes a negative output resistance at high
+frequency. Two cures were compared on the first cut's sizes (tuning sweep): a series rppd gate
+resistor, and a damped bypass at M2's gate strap (a MIM in series with an rppd resistor to vss).
+A series gate resistor of 35 ohm cost 1.7 dB of S21 at tt and took S12 to -27.0 dB, which fails
+the S12 row, and at 1 nH of strap mu still fell to 0.20 at ff_cold; 15 ohm cost 0.5 dB and
+reached mu 0.51 at 1 nH. The damped bypass of 5 pF with 10 ohm cost 0.07 dB and held mu above 1
+at every strap inductance. It is the fix, since R near sqrt(L / C) damps the parallel resonance
+that a bare bypass forms with the strap.
+
+The table gives the re-centred amplifier with an inductance in series with M2's gate, between
+vddc and the gate and its bypass, swept to 40 GHz (tuning sweep, copies of the netlist, outside
+CI). "Bare" leaves the bypass out. mu above 1 GHz is given beside the least mu, which sits at
+0.1 GHz where the output is nearly lossless.
+
+| Gate | Strap (nH) | Corner | mu min | at (GHz) | peak abs S22 (dB) | mu min above 1 GHz | K min | S21 min (dB) |
+|---|---|---|---|---|---|---|---|---|
+| bare | 0 | ff_cold | 1.0000 | 0.1 | -0.00 | 1.002 | 3.04 | 14.46 |
+| bare | 0 | tt | 1.0000 | 0.1 | -0.00 | 1.002 | 3.57 | 13.83 |
+| damped | 0 | ff_cold | 1.0000 | 0.1 | -0.00 | 1.001 | 3.74 | 14.36 |
+| damped | 0 | tt | 1.0000 | 0.1 | -0.00 | 1.002 | 4.10 | 13.75 |
+| bare | 0.1 | ff_cold | 0.9569 | 40.0 | +0.38 | 0.957 | 3.02 | 14.64 |
+| bare | 0.1 | tt | 0.9669 | 40.0 | +0.29 | 0.967 | 3.55 | 14.04 |
+| damped | 0.1 | ff_cold | 1.0000 | 0.1 | -0.00 | 1.001 | 3.72 | 14.63 |
+| damped | 0.1 | tt | 1.0000 | 0.1 | -0.00 | 1.002 | 4.08 | 13.98 |
+| bare | 0.3 | ff_cold | 0.4852 | 25.8 | +5.86 | 0.485 | 2.97 | 15.01 |
+| bare | 0.3 | tt | 0.3810 | 25.9 | +7.77 | 0.381 | 3.51 | 14.50 |
+| damped | 0.3 | ff_cold | 1.0000 | 0.1 | -0.00 | 1.001 | 3.37 | 15.19 |
+| damped | 0.3 | tt | 1.0000 | 0.1 | -0.00 | 1.002 | 3.93 | 14.14 |
+| bare | 1.0 | ff_cold | 0.3691 | 15.2 | +4.17 | 0.369 | -3.91 | 16.51 |
+| bare | 1.0 | tt | -0.0448 | 15.2 | +9.23 | -0.045 | -4.23 | 16.26 |
+| damped | 1.0 | ff_cold | 1.0000 | 0.1 | -0.00 | 1.001 | 1.30 | 14.10 |
+| damped | 1.0 | tt | 1.0000 | 0.1 | -0.00 | 1.001 | 1.79 | 13.32 |
+
+With the bypass, mu stays above 1 at every strap and both corners; without it, 0.1 nH already
+takes abs S22 above 1 at 40 GHz. The sparams bench sweeps to 40 GHz and prints mu_min, held by
+the project row mu_min.
+
+## 11. Device stress at the top input level
+
+The p1db bench prints the largest Vds of M1 and M2 and the largest drain voltage over the
+-18 dBm window (schematic). At ff_cold, 1.32 V, M2's Vds peaks at 1.40 V and the drain at
+2.02 V to vss; at ss_cold, 1.08 V, they are 1.31 V and 1.64 V. M1's Vds peaks at 0.61 V
+(ff_cold). The drain rises above the supply because Ld's swing rides on vddc. The largest
+voltage across a gate oxide is M2's drain to gate, drain minus vddc, 0.73 V.
+
+The kit's documents on this machine give the thin-oxide MOS as a device for 1.2 V logic
+(Process Specification, section 1) and take its control parameters at VGS up to 1.65 V
+(section 2.1); they state no absolute Vds rating. Against the 1.32 V top of the supply range,
+M2's Vds exceeds it by up to 80 mV for part of each cycle, at ff_cold with -18 dBm in, 4 dB
+above the input P1dB row's limit. M2's least Vds is 0.12 V there, where the cascode touches the
+triode region at the top of each cycle, which is where compression begins.
+
+## 12. mu sits at 1 at low frequency
+
+mu_min reads 1.00001 to 1.00004 at every corner, at 0.1 GHz. There C1 blocks the output, so
+port 2 sees only C2 and the mixer's 50 fF, abs S22 is 0.99996 and mu tends to 1 from above. The
+row passes by that small margin, and it is a property of the capacitive tap, not of the gain
+stage: above 1 GHz mu stays above 1.001 with a strap of up to 1 nH (note 10).
