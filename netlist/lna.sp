@@ -58,9 +58,9 @@ cw_out2 rfout  vss    2.1f
 * The drawn gate holds 1.31 ohm: 68 fingers of poly and contacts (0.27 ohm),
 * the Metal1/Metal2 gate strap fed from one end (0.49 ohm) and the via riser
 * to Cin's bottom plate (0.55 ohm). The RF model already holds 0.66 ohm. The
-* difference, 0.65 ohm, times (Cgs / (Cgs + Cex))^2 = 0.90, the share of the
+* difference, 0.65 ohm, times (Cgs / (Cgs + Cex))^2 = 0.86, the share of the
 * loop current that crosses the gate, is kept here.
-rgate   gr     in     0.59
+rgate   gr     in     0.56
 
 * ---- core -----------------------------------------------------------------------
 xcore  in src drain out vcore vddc iref vss lna_core

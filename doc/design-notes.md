@@ -98,7 +98,8 @@ line estimates of note 9). The result:
 - M2 is 48 fingers, which keeps the drain's capacitance down and still leaves M1 0.26 V of Vds
   at ss_cold against its Vdsat of 0.20 V (operating point, tuning sweep).
 - Lg is 2.31 nH, Ls 0.365 nH and Ld 2.10 nH, the longest drain coil whose self-resonance stays
-  above 10.5 GHz. The tap is 227 fF and 220 fF.
+  above 10.5 GHz. The tap is 227 fF and 220 fF. The tap, Lg and Ls were trimmed again on the
+  extracted core (note 13).
 
 The schematic then gives S21 of 13.90 dB at tt and 12.51 dB at ss_hot, the worst corner, with NF
 2.09 and 2.66 dB (`signoff run signoff/lna.toml`, schematic). The budget of 13 dB at the worst
@@ -113,14 +114,16 @@ a tenth of the input capacitance, so that it still trims the input Q. That floor
 
 The extraction gives capacitance only, so the drawn gate's resistance was bounded by hand from
 the kit's sheet resistances (silicided poly 7 ohm/sq, 15 ohm a poly contact, Metal1 0.11 ohm/sq,
-9 ohm a Via1). Each of M1's fingers is 2.4 um by 0.13 um (18.5 squares) and contacted at both
-ends, which gives 7 x 18.5 / 12 = 10.8 ohm of distributed poly and 7.5 ohm of contacts, 18.3
-ohm a finger and 0.27 ohm for 68 fingers in parallel. The RF model already holds RGO = 40 ohm and
-RSHG = 3 ohm/sq a finger, about 45 ohm a finger and 0.66 ohm for the device, more than the
-fingers' own resistance. What the model cannot hold is the gate bars and the strap that feeds
-them (0.21 ohm), so that resistance is the estimate. It sits in the input loop in netlist/lna.sp
-(rgate), scaled by (Cgs / (Cgs + Cex))^2 = 0.90 since Cex's share of the loop current never
-crosses the gate: 0.19 ohm. Its share of F - 1 is 0.0027 at tt (budget bench, schematic).
+Metal2 to Metal5 0.088 ohm/sq, 9 ohm a Via1 to Via4). Each of M1's fingers is 2.4 um by 0.13 um
+(18.5 squares) and contacted at both ends, which gives 7 x 18.5 / 12 = 10.8 ohm of distributed
+poly and 7.5 ohm of contacts, 18.3 ohm a finger and 0.27 ohm for 68 fingers in parallel. The
+drawn core adds the Metal1 and Metal2 gate strap, fed from one end (0.49 ohm), and the via riser
+from the strap to Cin's bottom plate on Metal5 (0.55 ohm), 1.31 ohm in all. The RF model already
+holds RGO = 40 ohm and RSHG = 3 ohm/sq a finger, about 45 ohm a finger and 0.66 ohm for the
+device. The difference, 0.65 ohm, is kept as an estimate in the input loop in netlist/lna.sp
+(rgate), scaled by (Cgs / (Cgs + Cex))^2 = 0.86 (about 275 fF of Cgs beside Cex's 21 fF), since
+Cex's share of the loop current never crosses the gate: 0.56 ohm. Its share of F - 1 is given
+by `make budget`.
 
 ## 9. Lines between the core and the coils
 
@@ -191,3 +194,32 @@ mu_min reads 1.00001 to 1.00004 at every corner, at 0.1 GHz. There C1 blocks the
 port 2 sees only C2 and the mixer's 50 fF, abs S22 is 0.99996 and mu tends to 1 from above. The
 row passes by that small margin, and it is a property of the capacitive tap, not of the gain
 stage: above 1 GHz mu stays above 1.001 with a strap of up to 1 nH (note 10).
+
+## 13. The extracted core came out fast and mismatched
+
+The first extraction of the drawn core, with the sizes of note 7, gave S21 of 15.41 dB at tt,
+2 dB above the schematic, with S11 at -8.54 dB and S22 at -7.57 dB, which fails the project row
+s22 (sparams bench, tt, extracted). The cause is the kit's pre-layout estimate: a schematic
+device has pre_layout=1, which adds 20 nm to each finger's charge length and 9 nm to its
+overlap as an allowance for the layout. The extraction sets pre_layout=0 and adds the drawn
+wiring (333 fF over all nets), which here is less than the allowance. The extracted netlist run
+with pre_layout=1 again reads 12.84 dB with its band centre at 4.99 GHz (tuning sweep), which
+confirms the cause.
+
+The fix is a trim on the extracted netlist. The tap alone (C1 and C2) mended S22 but left S11 at
+-8.65 dB at ss_hot with Cex already at its floor, so Lg and Ls were trimmed with it: the search
+took the largest least margin over S21 (to 12 dB), S11 and S22 (to -8 dB) and NF at tt, ss_hot,
+ff_cold and ss_cold (tuning sweep, extracted netlist). C1 went from 227 to 275 fF, C2 from 220 to
+310 fF, Lg from 2.31 to 2.69 nH and Ls from 0.365 to 0.41 nH; Ld and Cex stayed. The table gives
+the shift with the final sizes (sparams and noise benches, `--schematic` beside the extracted
+run). The band centre is the frequency of the S21 peak.
+
+| Corner | Netlist | S21 min (dB) | NF max (dB) | S11 max (dB) | S22 max (dB) | Band centre (GHz) |
+|---|---|---|---|---|---|---|
+| tt | schematic | 13.27 | 2.33 | -10.38 | -10.79 | 5.03 |
+| tt | extracted | 15.24 | 2.06 | -10.09 | -12.91 | 5.16 |
+| ss_hot | schematic | 11.82 | 2.93 | -9.75 | -8.09 | 4.93 |
+| ss_hot | extracted | 13.92 | 2.56 | -9.52 | -9.58 | 5.06 |
+
+Every row is judged on the extracted core. With the final sizes the schematic misses S21 at
+ss_hot (11.82 dB), so it is a study only, as the architecture's design review accepted (R8).
