@@ -14,7 +14,7 @@ SIM     = signoff sim $(CONFIG)
 AT  = --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --samples 0
 RUN = $(CORNER)$(if $(VDD),_$(VDD)V)$(if $(TEMP),_$(TEMP)C)
 
-.PHONY: all setup coils sparams nf budget sourcepull p1db function supply test signoff clean
+.PHONY: all setup coils sparams nf budget sourcepull p1db function supply crossings test signoff clean
 
 all: coils
 
@@ -58,11 +58,25 @@ function: coils
 supply: coils
 	$(SIM) supply $(AT) --out build/supply/$(RUN)
 
+# shortest benches at the crossings of the ranges, outside CI
+CROSSINGS = ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
+crossings: coils layout
+	for corner in $(CROSSINGS); do \
+	    for bench in sparams noise supply function p1db; do \
+	        mkdir -p build/crossings/$$corner; \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	            --out build/crossings/$$corner/$$bench > build/crossings/$$corner/$$bench.log || exit 1; \
+	        head -n 1 build/crossings/$$corner/$$bench.log; \
+	    done; \
+	done
+
 # known-answer tests of the measurement code
 test: setup
 	$(PYTHON) -m pytest -q
 
-signoff: setup coils
+# both configurations: the drawn core alone, then the whole amplifier
+signoff: setup coils layout
+	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 
 clean:

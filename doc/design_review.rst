@@ -1,14 +1,88 @@
-gigacascode-lna: second design review
+gigacascode-lna: design review table
 =====================================
 
-A second review read the plan and the specification and worked cases through them by hand. The
-case below held for the plan as written. It was run on the first-cut circuit and fixed there.
-The table gives the failing case, its severity, the fix and the run that covers it. Figures are
-from the schematic of lna_core with estimated wire loads, through ``signoff run signoff/lna.toml``.
+The design was reviewed three times: the architecture before any circuit was designed
+(findings R1 to R8), the plan as first built (case 1, output match), and the first cut once it
+had landed (findings F1 to F13). Each table gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it now. Unless a row says otherwise, figures
+are from ``signoff run signoff/lna.toml`` on the extracted core with M1 and M2 on the kit's RF
+device model, written per finger; "schematic" marks a run of the schematic.
+
+1. Architecture review
+----------------------
+
+The following table holds the findings of the architecture's design review.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Supply damping in series with the only vddc decap left vddc no AC ground: Re Z(vddc)
+       about 14 ohm at 5.25 GHz, S21 about 5 dB down.
+     - major
+     - Rd in series with the bond wire, Cdec a plain MIM on vddc.
+     - supply bench: Re Z(vddc) over the band 0.27 ohm at tt (budget 0.3 ohm), peak abs Z
+       8.4 ohm near 0.85 GHz (budget 15 ohm), extracted. The S21, S12 and K rows are met at
+       every corner.
+   * - R2
+     - A gate coil near 3 to 3.6 nH costs twice its noise budget and NF 4.1 dB at ss_hot.
+     - major
+     - Lg near 2 to 2.7 nH with more Cex; Lg budgeted at 0.30 of F - 1 in its three parts.
+     - ``make budget`` (schematic) prints Lg's three parts beside the total; noise bench: NF
+       2.56 dB at ss_hot, the worst corner.
+   * - R3
+     - The gain formula was 6 dB low; a tap matched to Rp swings the drain 0.9 V at -22 dBm.
+     - major
+     - Formula corrected; the p1db bench prints the drain's swing and M2's least Vds.
+     - p1db bench: no 1 dB compression up to -18 dBm at any corner; drain amplitude at
+       -22 dBm 0.45 V at tt and 0.51 V at ff_cold (above the 0.4 V budget, see the review
+       record).
+   * - R4
+     - The noise bench counted the 50 ohm load's noise: a 6 dB pad read 9.0 dB.
+     - major
+     - Source and load noiseless, NF referred to 290 K in lna/noise.py.
+     - tests/test_noise.py: a 6 dB pad reads 6.00 dB at 290 K and 6.70 dB at 85 C through
+       benches/noise.sp.
+   * - R5
+     - A cut Touchstone file, 7-digit values or no compression could print a wrong number.
+     - major
+     - Frequencies checked against the sweep; rawfileprec 15; no compression prints the top
+       level with a note.
+     - tests/test_sparams.py and tests/test_p1db.py.
+   * - R6
+     - The extracted sign-off run would overrun 30 minutes.
+     - major
+     - p1db at 4 ps with whole-cycle DFTs; the function bench's power-up at free steps; faults
+       aimed at ac rows.
+     - the review record's run times: p1db 157 s and function 69 s at tt, extracted; the whole
+       ``signoff run signoff/lna.toml`` about 5 minutes.
+   * - R7
+     - Rb's noise share and Cin's size set a bias settling of 250 to 300 ns, not 100 ns.
+     - minor
+     - Settling budget 1 us to 1 % of the core current.
+     - function bench: settle_ns 270 ns at tt, extracted; the crossings table in the review
+       record.
+   * - R8
+     - Removing the wire estimates once the core is drawn leaves later schematic runs without
+       them.
+     - minor
+     - Accepted: every row is judged on the extracted core, and the schematic is a study only.
+     - none needed
+
+2. Output match
+---------------
+
+The following case was found in the plan as first built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
 
    * - No.
      - Failing case
@@ -16,13 +90,105 @@ from the schematic of lna_core with estimated wire loads, through ``signoff run 
      - Fix
      - Covered by
    * - 1
-     - The plan made the tap present R' well below Rp and held no figure to S22. With Rp of
-       750 ohm and R_tot of 150 to 250 ohm, S22 was -4.4 to -9.5 dB at the band centre by
-       design, and every locked row could still pass.
+     - The plan made the tap present R' well below Rp and held no figure to S22: S22 was -4.4
+       to -9.5 dB at the band centre by design, while every locked row could still pass.
      - major
-     - The tapped pair C1/C2 matches Ld's Rp (772 ohm with the 1.9 nH coil) to the 50 ohm port
-       with its 50 fF load. The coil is longer than the suggested 1.0 to 1.3 nH, because with
-       a 1.75 nH coil S21 at ss_hot fell to 11.6 dB. The p1db bench shows that the larger drain
-       swing still leaves the 1 dB point above -18 dBm at every corner.
-     - The sparams bench prints s22_max_db, and the project's row s22 in signoff/lna.toml holds it to
-       at most -8 dB at every corner. Now -14.6 dB at tt and -9.35 dB at ss_hot, the worst corner.
+     - The tapped pair matches Ld's Rp to the 50 ohm port with its 50 fF, trimmed on the
+       extracted core.
+     - project row s22 (at most -8 dB): -12.91 dB at tt and -9.24 dB at ss_cold, the worst
+       corner.
+
+3. Review of the first cut
+--------------------------
+
+The following table holds the findings of the review of the first cut (F1 to F8) and of the
+plan's revision 2 (F9 to F13). The power-down (F9, F11) is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The rows rested on the default MOS model: per finger on the RF model the first cut gave
+       S21 11.53 dB at tt and 10.02 dB at ss_hot.
+     - critical
+     - M1 and M2 on rfmode=1, written per finger; the amplifier re-sized and trimmed on the
+       extracted core.
+     - design notes 6, 7 and 13; every row at every corner: S21 13.92 dB at ss_hot, the worst
+       corner, NF 2.56 dB.
+   * - F2
+     - No gate resistance was modelled: 2 to 10 ohm at M1's gate cost 0.09 to 0.47 dB.
+     - major
+     - The drawn gate bounded by hand (1.31 ohm); 0.56 ohm beyond the RF model's own is kept
+       in the input loop (rgate in netlist/lna.sp).
+     - design note 8; ``make budget`` prints its share (gate_estimate_f1).
+   * - F3
+     - The lines between the core and the coils were in neither the extraction nor the coil
+       models.
+     - major
+     - Line estimates (series L, R and C) in netlist/lna.sp, with the inductance of the drain
+       and out lines inside the core.
+     - design note 9; sparams and noise at every corner with the estimates in place.
+   * - F4
+     - Inductance in M2's gate connection made the cascode unstable beyond 20 GHz, where the
+       K row stops.
+     - critical
+     - A damped bypass (5.1 pF with 10 ohm of rppd) at M2's gate strap; sparams to 40 GHz
+       with the project row mu_min.
+     - design note 10: copies with 0.1, 0.3 and 1 nH at ff_cold and tt keep mu above 1;
+       project row mu_min met at every corner.
+   * - F5
+     - P1dB is met only as the bench's bound, and the cascode leaves saturation at the top
+       level.
+     - minor
+     - The p1db bench prints M1's and M2's largest Vds and the drain's peak.
+     - design note 11 (ff_cold and ss_cold). The longer sweep for the datasheet is not built
+       yet.
+   * - F6
+     - The drain tank had almost no margin for the layout's capacitance.
+     - major
+     - A compact core with the tap and the input coils trimmed on the extracted netlist.
+     - design note 13 (the shift at tt and ss_hot); S22 -9.24 dB and S21 13.92 dB at their
+       worst corners.
+   * - F7
+     - g and mid carried no wire estimate, and Cin's bottom plate sat on g uncounted.
+     - minor
+     - The extraction gives both nets (g 48.6 fF, mid 50.6 fF of wiring).
+     - every row on the extracted core.
+   * - F8
+     - S21 at ss_hot had no room for IREF at -20 % or coil resistance at +20 %.
+     - major
+     - The margin of F1: 13.92 dB at ss_hot on the extracted core.
+     - tuning sweep at ss_hot, extracted: IREF at -20 % gives 13.44 dB (+20 %: 14.14 dB), the
+       coils' series resistance at +20 % gives 13.44 dB. The datasheet's statement of the
+       reference's tolerance is not written yet.
+   * - F9
+     - A PMOS-mirror reference keeps drawing 200 uA in power-down.
+     - major
+     - Reference enable driven by PD (revision 2).
+     - not built yet: the power-down is open in signoff/pending.
+   * - F10
+     - A bare local bypass at M2's gate resonates with the strap.
+     - major
+     - The bypass is damped by its series rppd.
+     - design note 10: a series gate resistor was tried and rejected (S12 -27.0 dB).
+   * - F11
+     - A wake-up bench with a tone through the whole settling takes too long.
+     - minor
+     - A free-step transient and one 20 ns tone window (revision 2).
+     - not built yet: the power-down is open in signoff/pending.
+   * - F12
+     - The gate-resistance estimate, placed in the input loop, overstates its effect.
+     - minor
+     - The estimate is scaled by (Cgs / (Cgs + Cex))^2 = 0.86.
+     - rgate in netlist/lna.sp; design note 8.
+   * - F13
+     - 5 mA cannot close the S21 budget on the RF model.
+     - major
+     - The core carries 5.5 mA (mirror ratio 34); supply power 6.80 mW at tt.
+     - function bench: power_mw at tt (row power, at most 9.6 mW).

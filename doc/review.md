@@ -1,38 +1,91 @@
-# gigacascode-lna: design review record
+# gigacascode-lna: review record
 
-## 1. Findings of the architecture review
+This record holds the runs that close the corners: the crossings of the specification's ranges,
+thirty mismatch samples, the budgets that the design departs from, and the run times. The
+review's findings, with their fixes and the tests that cover them, are in the design review
+table (doc/design_review.rst). Every figure here is from the extracted core, with M1 and M2 on
+the kit's RF device model one instance a finger, through `signoff sim` or `signoff run`, unless
+it says schematic.
 
-The architecture was reviewed once before any circuit was designed (the architecture document's
-design review, findings R1 to R8). The table below gives, for each finding, the run that shows
-the fix in the circuit as it stands and what that run gives now. Every figure is from the
-schematic of lna_core with the estimated wire loads of netlist/lna_core_wires.sp, through
-`signoff sim signoff/lna.toml BENCH` or the whole `signoff run signoff/lna.toml`. No extracted
-run exists yet, because the core is not drawn.
+## 1. Crossings
 
-| ID | Finding | Run that shows it | Result now |
-|---|---|---|---|
-| R1 | Supply damping in series with the decap left vddc no AC ground | supply bench (`make supply CORNER=...`) | Re Z(vddc) over the band 0.19 ohm at tt and 0.23 ohm at ff_cold, the highest (budget 0.3 ohm). Peak abs Z is 10.2 ohm at tt and 11.3 ohm at ff_cold, near 1 GHz (budget 15 ohm). S21, S12 and K rows met at every corner |
-| R2 | A long gate coil costs twice its noise budget | `make budget CORNER=tt` and `CORNER=ss_hot`, noise bench at ss_hot | Lg is 2.63 nH. Its F - 1 at tt is 0.092 (series R) + 0.032 (RFIN-end branch) + 0.122 (gate-end branch) = 0.246, within its budget of 0.30. At ss_hot it is 0.294. NF at ss_hot is 2.39 dB (budget 3.6 dB) |
-| R3 | The gain formula was 6 dB low, so the tap had no budget and P1dB contradicted S21 | p1db bench at tt and ff_cold | No 1 dB compression up to -18 dBm at any corner (gain falls 0.52 dB at tt and 0.72 dB at ff_cold at -18 dBm). Drain amplitude at -22 dBm is 0.44 V at tt and 0.49 V at ff_cold, above the 0.4 V budget; M2's least Vds is 0.10 V at tt and 0.074 V at ff_cold. See section 2 |
-| R4 | The noise bench counted the 50 ohm load's noise | tests/test_noise.py: pads through benches/noise.sp and lna/noise.py | 6 dB pad: 6.00 dB at 290 K and 6.70 dB at 85 C. Pad of power ratio 4 (6.02 dB): 6.02 dB and 6.73 dB. The 6.73 dB of the finding belongs to the second pad |
-| R5 | The measurement chain could print a wrong number | tests/test_sparams.py, tests/test_p1db.py | Touchstone files cut inside a row, inside a number and at a row boundary fail; a synthetic compression reads its known P1dB; a run that never compresses reads -18 dBm with a note |
-| R6 | The extracted sign-off run would overrun 30 minutes | one tt run of each bench, schematic, `signoff sim` with no samples | sparams 1.4 s, noise 1.1 s, p1db 2.4 s, function 6.5 s, supply 1.3 s, budget 1.1 s, sourcepull 1.6 s. The whole `signoff run` takes 12 s on 8 cores. No extracted run yet |
-| R7 | Settling budget, Rb noise and gate coil could not all hold | function bench at ss_cold and ff_cold | settle_ns 316 ns at ss_cold, 220 ns at ff_cold, 311 ns at ss_hot, 267 ns at tt (budget 1 us). The bias network's F - 1 is 0.011 at tt |
-| R8 | Wire loads go when the core is drawn | none | Accepted. Note that lna_core_wires can only load the core's ports, so the internal nets g and mid carry no estimate until extraction |
+The crossings were run once, outside CI, with the shortest bench of each block: sparams, noise
+and p1db for the amplifier, function for the bias (power-up and settling), supply for the
+supply's damping (`make crossings`). The corners come from benches/crossings.toml, which
+adds them to the corners of signoff/lna.toml. Passives follow the named corner (wcs or bcs). Every row of the
+specification and every project row is met at each crossing, and no block stopped working, so no
+crossing was added to signoff/lna.toml.
 
-## 2. Budgets not held
+| Figure | ss_cold_hv (ss, wcs, 1.32 V, -40 C) | ff_hot_lv (ff, bcs, 1.08 V, 85 C) | ss_hot_bcs (ss, bcs, 1.08 V, 85 C) | ff_cold_wcs (ff, wcs, 1.32 V, -40 C) |
+|---|---|---|---|---|
+| S21 min (dB) | 15.55 | 14.73 | 14.35 | 15.57 |
+| S11 max (dB) | -10.68 | -9.38 | -9.19 | -10.72 |
+| S12 max (dB) | -40.95 | -36.44 | -38.10 | -39.19 |
+| S22 max (dB) | -9.25 | -10.54 | -9.74 | -9.50 |
+| K min | 5.23 | 5.05 | 5.46 | 4.95 |
+| mu min | 1.00 | 1.00 | 1.00 | 1.00 |
+| NF max (dB) | 1.61 | 2.46 | 2.57 | 1.60 |
+| Supply power (mW) | 7.45 | 6.19 | 5.67 | 7.94 |
+| Gain after power-up (dB) | 15.76 | 14.72 | 14.39 | 15.78 |
+| Bias settling (ns) | 317 | 220 | 227 | 310 |
+| Re Z(vddc) in band (ohm) | 0.23 | 0.32 | 0.33 | 0.23 |
+| Peak abs Z(vddc) (ohm) | 7.7 | 9.3 | 9.3 | 7.7 |
+| Input P1dB (dBm) | > -18 | > -18 | > -18 | > -18 |
+| M2's largest Vds at -18 dBm (V) | 1.43 | 1.22 | 1.31 | 1.33 |
 
-The drain load departs from the architecture's budget of 150 to 250 ohm. With the output matched
-to 50 ohm, R_tot is half of Ld's Rp, about 390 ohm with the 1.9 nH coil. A 1.0 to 1.3 nH coil
-would give the budgeted R_tot, but then S21 at ss_hot fell to 11.6 dB (tuning sweep, see the
-design notes). Since the p1db bench shows less than 1 dB of compression at -18 dBm at every
-corner, the higher drain swing costs no limit, and the p1db row is met as a bound.
+Re Z(vddc) at the two fast or hot crossings with bcs passives (0.32 and 0.33 ohm) lies above
+the architecture's budget of 0.3 ohm; it is a budget, not a row, and the S21, S12 and K rows
+hold there. The same crossings were also run on the schematic before the core was drawn, with
+the schematic's sizes of that time, and met every row.
 
-The core current is about 4.2 mA at tt (4.38 mA from the supply with the 0.2 mA reference),
-above the 3.8 mA budget and within the 5 mA that the architecture allows. Supply power is
-5.26 mW at tt against the 9.6 mW limit.
+## 2. Mismatch
 
-## 3. Run times
+Thirty fixed-seed mismatch samples were run, outside CI, at tt and at ss_hot with the sparams
+and noise benches (`signoff sim signoff/lna.toml BENCH --corner C --samples 30`). The table
+gives the figures of the mismatch rows. CI keeps the ten-sample rows at tt.
 
-The times of section 1 were taken with `/usr/bin/time` around `signoff sim signoff/lna.toml BENCH
---corner tt --samples 0` on this machine, with nothing else running. They include the post scripts.
+| Corner | Figure | Min | Mean | Max |
+|---|---|---|---|---|
+| tt | S21 min (dB) | 15.03 | 15.24 | 15.50 |
+| tt | NF max (dB) | 2.02 | 2.06 | 2.08 |
+| ss_hot | S21 min (dB) | 13.79 | 13.91 | 14.05 |
+| ss_hot | NF max (dB) | 2.55 | 2.56 | 2.58 |
+
+Over the same thirty samples S11 stays between -9.57 and -9.46 dB and S22 between -9.68 and
+-9.48 dB at ss_hot.
+
+## 3. Budgets not held
+
+The core carries 5.5 mA at tt (5.67 mA from the supply with the 0.2 mA reference, 6.80 mW),
+above the 3.8 mA of the architecture's budget and within the 6 mA that its revision 2 allows
+with a design note (design note 7). Supply power is 7.94 mW at the highest crossing, against
+the 9.6 mW limit at tt.
+
+The drain load departs from the budget of 150 to 250 ohm. With the output matched to 50 ohm,
+R_tot is half of Ld's Rp, about 410 ohm with the 2.1 nH coil, and the drain swings 0.45 V at
+tt and 0.51 V at ff_cold at -22 dBm, above the 0.4 V budget. The p1db bench shows less than
+1 dB of compression at -18 dBm at every corner and crossing, so the swing costs no limit, and
+the p1db row is met as a bound (design note 11 gives the device stress).
+
+S21 at the worst corner is 13.92 dB on the extracted core, which meets the budget of 13 dB. On
+the schematic, before the trim on the extracted netlist, the same search reached only 12.51 dB
+(design note 7).
+
+## 4. Run times
+
+Each bench was timed alone at tt on the extracted core with `signoff sim signoff/lna.toml BENCH
+--corner tt --samples 0`, with nothing else running; the times include extraction and the post
+scripts.
+
+| Bench | Time (s) |
+|---|---|
+| sparams (0.1 to 40 GHz) | 10.1 |
+| noise | 2.9 |
+| sourcepull | 24.2 |
+| supply | 6.2 |
+| p1db | 157.0 |
+| function | 69.2 |
+
+The whole `signoff run signoff/lna.toml`, with four corners, ten mismatch samples and two
+faults, took 4 min 42 s on 8 cores with nothing else running; `signoff run
+signoff/lna_core.toml` took 19 s. The time of the whole CI run is printed at its end.
