@@ -145,10 +145,10 @@ reached mu 0.51 at 1 nH. The damped bypass of 5 pF with 10 ohm cost 0.07 dB and 
 at every strap inductance. It is the fix, since R near sqrt(L / C) damps the parallel resonance
 that a bare bypass forms with the strap.
 
-The table gives the re-centred amplifier with an inductance in series with M2's gate, between
-vddc and the gate and its bypass, swept to 40 GHz (tuning sweep, copies of the netlist, outside
-CI). "Bare" leaves the bypass out. mu above 1 GHz is given beside the least mu, which sits at
-0.1 GHz where the output is nearly lossless.
+The first table gives the re-centred schematic (sizes of note 7, before the trim of note 13)
+with an inductance in series with M2's gate, between vddc and the gate and its bypass, swept to
+40 GHz (tuning sweep, copies of the netlist, outside CI). "Bare" leaves the bypass out. mu above
+1 GHz is given beside the least mu, which sits at 0.1 GHz where the output is nearly lossless.
 
 | Gate | Strap (nH) | Corner | mu min | at (GHz) | peak abs S22 (dB) | mu min above 1 GHz | K min | S21 min (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -172,6 +172,30 @@ CI). "Bare" leaves the bypass out. mu above 1 GHz is given beside the least mu, 
 With the bypass, mu stays above 1 at every strap and both corners; without it, 0.1 nH already
 takes abs S22 above 1 at 40 GHz. The sparams bench sweeps to 40 GHz and prints mu_min, held by
 the project row mu_min.
+
+The same copies were made of the extracted core with the final sizes: every M2 finger's gate,
+and the bypass with it, moved to a new node fed from vddc through the inductance (tuning sweep,
+extracted, outside CI). There the bare gate holds to 0.3 nH and fails at 1 nH, and the damped
+bypass holds at every strap.
+
+| Gate | Strap (nH) | Corner | mu min | at (GHz) | mu min above 1 GHz | peak abs S22 (dB) | K min | S21 min (dB) |
+|---|---|---|---|---|---|---|---|---|
+| bare | 0 | ff_cold | 1.00002 | 0.1 | 1.003 | -0.00 | 3.85 | 16.03 |
+| bare | 0 | tt | 1.00003 | 0.1 | 1.003 | -0.00 | 4.53 | 15.30 |
+| damped | 0 | ff_cold | 1.00002 | 0.1 | 1.002 | -0.00 | 4.65 | 15.95 |
+| damped | 0 | tt | 1.00003 | 0.1 | 1.003 | -0.00 | 5.18 | 15.24 |
+| bare | 0.1 | ff_cold | 1.00002 | 0.1 | 1.003 | -0.00 | 3.84 | 16.12 |
+| bare | 0.1 | tt | 1.00003 | 0.1 | 1.003 | -0.00 | 4.51 | 15.42 |
+| damped | 0.1 | ff_cold | 1.00002 | 0.1 | 1.002 | -0.00 | 4.63 | 16.10 |
+| damped | 0.1 | tt | 1.00003 | 0.1 | 1.003 | -0.00 | 5.15 | 15.38 |
+| bare | 0.3 | ff_cold | 1.00002 | 0.1 | 1.003 | -0.00 | 3.81 | 16.31 |
+| bare | 0.3 | tt | 1.00003 | 0.1 | 1.003 | -0.00 | 4.48 | 15.65 |
+| damped | 0.3 | ff_cold | 1.00002 | 0.1 | 1.002 | -0.00 | 4.31 | 16.44 |
+| damped | 0.3 | tt | 1.00003 | 0.1 | 1.003 | -0.00 | 4.86 | 15.53 |
+| bare | 1.0 | ff_cold | 0.93859 | 17.8 | 0.939 | +0.47 | -8.27 | 17.02 |
+| bare | 1.0 | tt | 0.95986 | 17.7 | 0.960 | +0.30 | -7.32 | 16.58 |
+| damped | 1.0 | ff_cold | 1.00002 | 0.1 | 1.002 | -0.00 | 2.17 | 15.85 |
+| damped | 1.0 | tt | 1.00003 | 0.1 | 1.002 | -0.00 | 3.00 | 15.05 |
 
 ## 11. Device stress at the top input level
 
