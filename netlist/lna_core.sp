@@ -8,7 +8,7 @@
 .subckt lna_core in src drain out vdd vddc iref vss
 
 * ---- input stage ------------------------------------------------------------
-* minimum L for fT; 68 fingers of 2.4 um carry 5.7 mA, so that gm / (Cgs + Cex)
+* minimum L for fT; 68 fingers of 2.4 um carry 5.5 mA, so that gm / (Cgs + Cex)
 * gives the gain on the RF model (gm 47 mS); Mb is two of the same fingers
 xm1   mid   g     src   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 m=68 rfmode=1
 
@@ -37,7 +37,7 @@ xc1   drain out   cap_cmim w=13.49u l=13.49u
 xc2   out   vss   cap_cmim w=14.32u l=14.32u
 
 * ---- bias ---------------------------------------------------------------------
-* replica, 2 of M1's 68 fingers; 200 uA sets 5.7 mA (above 34 x, since M1
+* replica, 2 of M1's 68 fingers; 200 uA sets 5.5 mA (above 34 x, since M1
 * has more Vds than the diode)
 xmb   iref  iref  vss   vss  sg13_lv_nmos w=4.8u l=0.13u ng=2
 
@@ -50,7 +50,7 @@ xcb   iref  vss   cap_cmim w=30u l=30u
 * ---- supply -------------------------------------------------------------------
 * damping in series with the bond wire, about 5 ohm against sqrt(1 nH / 22 pF)
 * of 6.7 ohm: the wire's resonance with Cdec peaks at 10 ohm near 1 GHz, vddc
-* stays an AC ground at 5.25 GHz (0.2 ohm) and drops 30 mV
+* stays an AC ground at 5.25 GHz (0.27 ohm) and drops 27 mV
 xrd   vdd   vddc  vss   rppd w=40u l=0.5u b=0
 
 * vddc decap, three plates of 7.35 pF
