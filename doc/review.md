@@ -88,4 +88,6 @@ scripts.
 
 The whole `signoff run signoff/lna.toml`, with four corners, ten mismatch samples and two
 faults, took 4 min 42 s on 8 cores with nothing else running; `signoff run
-signoff/lna_core.toml` took 19 s. The time of the whole CI run is printed at its end.
+signoff/lna_core.toml` took 19 s. The whole of .ci/run (packages, coils, layout, the kit-rule
+script, the tests and both sign-off runs) took 405 s in a fresh clone with an empty HOME on
+8 cores; it prints its time at its end.
