@@ -23,7 +23,7 @@ xrbyp byp   vss   vss   rppd w=16u l=0.5u b=0
 
 * Cex sets the input Q. M1's Cgs and Miller Cgd with Cex resonate with
 * Lg + Ls (3.10 nH) at 5.25 GHz, and Re Zin = gm Ls / (Cgs + Cex) is 50 ohm
-* with the coils' losses. Cex is 21 fF, a tenth of the input capacitance:
+* with the coils' losses. Cex is 21 fF, 7 % of the 296 fF at the input:
 * it trims the input Q, and with it the noise match, without resizing M1.
 xcex  g     src   cap_cmim w=3.7u l=3.7u
 
@@ -37,8 +37,8 @@ xc1   drain out   cap_cmim w=13.49u l=13.49u
 xc2   out   vss   cap_cmim w=14.32u l=14.32u
 
 * ---- bias ---------------------------------------------------------------------
-* replica, 2 of M1's 68 fingers; 200 uA sets 5.5 mA (above 34 x, since M1
-* has more Vds than the diode)
+* replica, 2 of M1's 68 fingers; 200 uA sets 5.5 mA at tt, somewhat below
+* 34 x 200 uA (function bench)
 xmb   iref  iref  vss   vss  sg13_lv_nmos w=4.8u l=0.13u ng=2
 
 * 16 kohm: noise share 0.01 of F - 1; settles with Cin in 270 ns
