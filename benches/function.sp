@@ -3,10 +3,15 @@
 
 .include ../netlist/lna.sp
 .include dut.inc
+.include bias.inc
 
 * supply ramps from 0 V in 10 ns; the bench reference ramps with it
 vsup vdd 0 pwl(0 0 10n {vdd})
-iref vdd iref pwl(0 0 10n 200u)
+ibg  nref 0 pwl(0 0 10n 200u)
+
+* pd from a driver of 1 kohm, low
+vpd  pdsrc 0 0
+rpd  pdsrc pd 1k
 
 * -30 dBm available from 50 ohm (20 mV EMF) from 400 ns on
 vsig src 0 sin(0 20m 5.25e9 400n)

@@ -33,7 +33,7 @@ rw_out  wo     rfout  0.11
 cw_out1 out    0      2.1f
 cw_out2 rfout  0      2.1f
 rgate   gr     in     0.56
-xcore   in src drain out vcore vddc iref 0 lna_core
+xcore   in src drain out vcore vddc iref pd 0 lna_core
 
 * 50 ohm terminations
 rsrc rfin 0 50

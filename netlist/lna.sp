@@ -7,7 +7,7 @@
 .include coils.sp
 .include lna_core.sp
 
-.subckt lna rfin rfout vdd vss iref
+.subckt lna rfin rfout vdd vss iref pd
 
 * ---- bond wire ----------------------------------------------------------------
 lbond  vdd    bond   1n
@@ -63,6 +63,6 @@ cw_out2 rfout  vss    2.1f
 rgate   gr     in     0.56
 
 * ---- core -----------------------------------------------------------------------
-xcore  in src drain out vcore vddc iref vss lna_core
+xcore  in src drain out vcore vddc iref pd vss lna_core
 
 .ends lna

@@ -5,7 +5,7 @@
 * M1 and M2 are written per finger on the kit's RF model, as the extraction
 * simulates them: w is one finger, ng=1, m counts the fingers.
 
-.subckt lna_core in src drain out vdd vddc iref vss
+.subckt lna_core in src drain out vdd vddc iref pd vss
 
 * ---- input stage ------------------------------------------------------------
 * minimum L for fT; 68 fingers of 2.4 um carry 5.5 mA, so that gm / (Cgs + Cex)
@@ -39,13 +39,28 @@ xc2   out   vss   cap_cmim w=14.32u l=14.32u
 * ---- bias ---------------------------------------------------------------------
 * replica, 2 of M1's 68 fingers; 200 uA sets 5.5 mA at tt, somewhat below
 * 34 x 200 uA (function bench)
-xmb   iref  iref  vss   vss  sg13_lv_nmos w=4.8u l=0.13u ng=2
+xmb   iref  iref  mbs   vss  sg13_lv_nmos w=4.8u l=0.13u ng=2
 
 * 16 kohm: noise share 0.01 of F - 1; settles with Cin in 270 ns
 xrb   iref  g     vss   rppd w=0.5u l=30u b=0
 
 * 1.4 pF replica decap
 xcb   iref  vss   cap_cmim w=30u l=30u
+
+* ---- power-down ----------------------------------------------------------------
+* pd high: the reference path into Mb opens and M1's gate is pulled to vss.
+* M2's gate stays on vddc, so no current flows once M1 is off.
+xmpi  pdb   pd    vdd   vdd  sg13_lv_pmos w=1u l=0.13u
+xmni  pdb   pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
+
+* in Mb's source, where its gate sees the whole supply at every corner; 10 um
+* drops about 2 mV of the replica's Vgs at 200 uA, less than the 7 mV that Ls
+* and its line put under M1's source, and adds no capacitance at an RF node
+xmsb  mbs   pdb   vss   vss  sg13_lv_nmos w=10u l=0.13u ng=2
+
+* holds g low while off; the smallest switch, since its drain sits on the
+* gate: 0.5 um adds well under 1 fF to the 296 fF at the input
+xmsg  g     pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- supply -------------------------------------------------------------------
 * damping in series with the bond wire, about 5 ohm against sqrt(1 nH / 22 pF)

@@ -167,6 +167,18 @@ def test_negative_spectrum_fails(tmp_path):
         noise.read_density(path)
 
 
+def inline(path):
+    """A bench file with its includes written in, the chip's bias block by its stand-in."""
+    deck = []
+    for line in path.read_text().splitlines():
+        if line.startswith(".include ") and not line.startswith(".include ../"):
+            name = line.split()[1]
+            deck.append(inline(CASES / "bias_stand_in.inc" if name == "bias.inc" else path.parent / name))
+        else:
+            deck.append(line)
+    return "\n".join(deck)
+
+
 def pad_deck(celsius, case="pad_6db.sp"):
     """benches/noise.sp with a pad in the amplifier's place and the bench's own includes inlined."""
     bench = (ROOT / "benches" / "noise.sp").read_text()
@@ -178,7 +190,7 @@ def pad_deck(celsius, case="pad_6db.sp"):
         if line == INCLUDE_LINE:
             deck.append(pad.rstrip("\n") + f"\n.temp {celsius}")
         elif line.startswith(".include "):
-            deck.append((ROOT / "benches" / line.split()[1]).read_text().rstrip("\n"))
+            deck.append(inline(ROOT / "benches" / line.split()[1]))
         else:
             deck.append(line)
     return "\n".join(deck) + "\n"

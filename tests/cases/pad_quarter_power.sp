@@ -9,7 +9,7 @@
 
 .param vdd=1.2
 
-.subckt lna rfin rfout vdd vss iref
+.subckt lna rfin rfout vdd vss iref pd
 rshunt1 rfin  vss   150
 rseries rfin  rfout 37.5
 rshunt2 rfout vss   150
