@@ -14,7 +14,7 @@ SIM     = signoff sim $(CONFIG)
 AT  = --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --samples 0
 RUN = $(CORNER)$(if $(VDD),_$(VDD)V)$(if $(TEMP),_$(TEMP)C)
 
-.PHONY: all setup coils sparams nf budget sourcepull p1db function supply crossings test signoff clean
+.PHONY: all setup coils sparams nf budget sourcepull p1db function supply powerdown crossings test signoff clean
 
 all: coils
 
@@ -58,11 +58,18 @@ function: coils
 supply: coils
 	$(SIM) supply $(AT) --out build/supply/$(RUN)
 
+# off current and wake-up; fast and hot at 1.32 V, outside CI:
+#   make powerdown CONFIG=benches/crossings.toml CORNER=ff_hot_lv VDD=1.32
+powerdown: coils
+	$(SIM) powerdown $(AT) --out build/powerdown/$(RUN)
+	@echo "== powerdown at $(RUN) =="
+	@cat build/powerdown/$(RUN)/spec/powerdown/$(CORNER)*/post.log
+
 # shortest benches at the crossings of the ranges, outside CI
 CROSSINGS = ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
 crossings: coils layout
 	for corner in $(CROSSINGS); do \
-	    for bench in sparams noise supply function p1db; do \
+	    for bench in sparams noise supply function p1db powerdown; do \
 	        mkdir -p build/crossings/$$corner; \
 	        signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
 	            --out build/crossings/$$corner/$$bench > build/crossings/$$corner/$$bench.log || exit 1; \

@@ -31,6 +31,12 @@ wrdata budget.txt inoise_spectrum onoise_spectrum
 + onoise_r.xdut.xcore.xc1.r1 onoise_r.xdut.xcore.xc2.r1
 + onoise_r.xdut.rw_dr onoise_r.xdut.rw_vc onoise_r.xdut.rw_out
 + onoise_n.xdut.xcore.xrb.nr1 onoise_n.xdut.xcore.xmb.nsg13_lv_nmos onoise_r.xdut.xcore.xcb.r1
++ onoise_n.xdut.xcore.xmsb.nsg13_lv_nmos
++ onoise_n.xbpd.nsg13_lv_pmos onoise_n.xbpo.nsg13_lv_pmos onoise_n.xbpu.nsg13_lv_pmos
++ onoise_n.xbns.nsg13_lv_nmos onoise_n.xbnh.nsg13_lv_nmos
++ onoise_n.xbpi.nsg13_lv_pmos onoise_n.xbni.nsg13_lv_nmos
++ onoise_rpd onoise_n.xdut.xcore.xmpi.nsg13_lv_pmos onoise_n.xdut.xcore.xmni.nsg13_lv_nmos
++ onoise_n.xdut.xcore.xmsg.nsg13_lv_nmos
 + onoise_r.xdut.rbond
 + onoise_r.xdut.xls.r1 onoise_r.xdut.xls.rsa onoise_r.xdut.xls.rsb onoise_r.xdut.rw_src
 + onoise_r.xdut.xcore.xcex.r1 onoise_r.xdut.xcore.xcin.r1

@@ -15,6 +15,10 @@ LF = 0.13                   # gate length, um
 XM1 = 68                    # fingers
 XM2 = 48
 XMB = 2
+XMSB = (10, 2)              # w in um, fingers
+XMSG = 0.5                  # w in um, one finger
+XMPI = 1.0
+XMNI = 0.5
 XCIN = (40, 40)             # w, l in um
 XCEX = (3.7, 3.7)
 XC1 = (13.49, 13.49)
@@ -37,8 +41,8 @@ LINE = 3.0                  # drain line on TopMetal2
 OUT = 2.0                   # out line on TopMetal2
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-         "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+LAYER = {"Activ": (1, 0), "NWell": (31, 0), "GatPoly": (5, 0), "Cont": (6, 0),
+         "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
          "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
          "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
          "TopMetal2": (134, 0)}
@@ -152,6 +156,10 @@ def fet(d, fingers):
     return d.pcell("nmos", w=f"{round(fingers * WF, 4)}u", l=f"{LF}u", ng=fingers)
 
 
+def mos(d, kind, w, fingers=1):
+    return d.pcell(kind, w=f"{w}u", l=f"{LF}u", ng=fingers)
+
+
 def cap(d, wl):
     return d.pcell("cmim", w=f"{wl[0]}u", l=f"{wl[1]}u")
 
@@ -197,6 +205,16 @@ def strap_column(d, strip, y0, y1, up_to="Metal2"):
     return xc
 
 
+def gate_via(d, x, y):
+    """Poly pad on a gate with a contact, Via1 and Via2: a Metal3 lead lands here."""
+    d.rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    d.rect("Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    d.rect("Metal1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    d.rect("Metal2", x - 0.25, y - 0.15, x + 0.25, y + 0.15)
+    for cut in ("Via1", "Via2"):
+        d.cuts(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
 def draw(d):
     ly = d.ly
     # ---- devices ----
@@ -204,8 +222,12 @@ def draw(d):
             "cin": cap(d, XCIN), "cex": cap(d, XCEX), "c1": cap(d, XC1), "c2": cap(d, XC2),
             "cb": cap(d, XCB), "cg2": cap(d, XCG2),
             "cd": [cap(d, XCD1), cap(d, XCD2), cap(d, XCD3)],
-            "rb": res(d, XRB), "rd": res(d, XRD), "rbyp": res(d, XRBYP)}
-    act = {k: cell[k].dbbox(ly.layer(*LAYER["Activ"])).width() for k in ("m1", "m2", "mb", "md")}
+            "rb": res(d, XRB), "rd": res(d, XRD), "rbyp": res(d, XRBYP),
+            "msb": mos(d, "nmos", *XMSB), "msg": mos(d, "nmos", XMSG),
+            "mpi": mos(d, "pmos", XMPI), "mni": mos(d, "nmos", XMNI),
+            "nt": d.pcell("ntap1", w="1u", l="1u")}
+    act = {k: cell[k].dbbox(ly.layer(*LAYER["Activ"])).width()
+           for k in ("m1", "m2", "mb", "md", "msb", "mni")}
 
     # ---- input capacitor, g tab and Cex at the bottom left ----
     cin = d.place(cell["cin"], 0, 0)
@@ -243,11 +265,13 @@ def draw(d):
     s1, s2, sb = m1("Metal1"), m2("Metal1"), mb("Metal1")
     p1, p2, pb = m1("GatPoly"), m2("GatPoly"), mb("GatPoly")
 
-    # ptap row under the gate bars
+    # ptap row under the gate bars, on to the power-down devices
     x_i = xd2 + act["md"] + 0.75                                    # iref riser
     x_v = x_i + 1.6                                                  # vddc riser
-    tap = d.place(d.pcell("ptap1", w=f"{round(x_v + 0.6 - xd1 + 1.0, 3)}u", l="0.8u"),
-                  xd1 - 1.0 - 0.03, ytap0 - 0.03)
+    x_sb = x_v + 1.6                                                 # xmsb
+    x_in = x_sb + act["msb"] + 0.9                                   # inverter, NWell clear of xmsb
+    tap_w = x_in + act["mni"] + 0.2 - xd1 + 1.0
+    tap = d.place(d.pcell("ptap1", w=f"{round(tap_w, 3)}u", l="0.8u"), xd1 - 1.0 - 0.03, ytap0 - 0.03)
     tap1 = tap.box("Metal1")
 
     # M1's gate: poly bar below, Metal1 and a Metal2 strap to the left
@@ -287,9 +311,10 @@ def draw(d):
         for s in st:
             d.rect("Metal1", s.left, bar[3] - 0.01, s.right, y1 + 0.01)
         d.rect("Metal1", st[0].left, tap1.top - 0.01, st[-1].right, bar[1] + 0.01)
-    for s in sb[0::2]:
-        d.rect("Metal1", s.left, g1[1], s.right, y1 + 0.01)
-    d.rect("Metal1", sb[0].left, g1[1], dr("Metal1")[0].left + 0.01, g1[3])
+    # Mb's sources: columns into a Metal3 band, mbs, above the iref line
+    ir = (3.8, 4.6)                                                  # iref on Metal2
+    band_b = (ir[1] + 0.27, ir[1] + 1.12)
+    mbs_x = [strap_column(d, s, *band_b, up_to="Metal3") for s in sb[0::2]]
 
     # Mb: gate bar on top, drain strips up into it (diode), out to the iref riser
     gb = gate_bar(d, pb, y1 + WF, False, 1)
@@ -300,6 +325,50 @@ def draw(d):
     d.cuts("Via1", x_i - 0.095, ymid - 0.095, x_i + 0.095, ymid + 0.095)
     hr = heads[-1]
     d.rect("Metal2", x_i - 0.15, hr.bottom, x_i + 0.15, gb[3] + 0.05)
+
+    # ---- power-down: xmsg at the end of the g strap ----
+    # turned, so that its drain strip meets the strap and its source strip faces the taps
+    msg = d.place(cell["msg"], x1 + act["m1"] + 0.25, ytap1 + 0.03 + 0.22, rot=90, ref="Activ")
+    sg_s, sg_d = sorted(msg("Metal1"), key=lambda b: b.bottom)
+    pg = msg("GatPoly")[0]
+    d.rect("Metal1", g1[2] - 0.1, sg_d.bottom, sg_d.right, sg_d.top)
+    d.rect("Metal1", sg_s.left + 0.05, tap1.top - 0.01, sg_s.right - 0.05, sg_s.top)
+    xh, yh = pg.right + 0.3, (pg.bottom + pg.top) / 2                 # pd contact
+    d.rect("GatPoly", pg.right - 0.05, pg.bottom, xh, pg.top)
+    gate_via(d, xh, yh)
+
+    # ---- power-down: xmsb right of the vddc riser, sources down to the taps ----
+    msb = d.place(cell["msb"], x_sb, y1, ref="Activ")
+    ssb = msb("Metal1")
+    for s in ssb[0::2]:
+        d.rect("Metal1", s.left, tap1.top - 0.01, s.right, y1 + 0.01)
+    mbs_x.append(strap_column(d, ssb[1], *band_b, up_to="Metal3"))
+    d.rect("Metal3", mbs_x[0] - 0.13, band_b[0] - 0.05, mbs_x[-1] + 0.13, band_b[1] + 0.05)
+    gsb = gate_bar(d, msb("GatPoly"), msb.box("Activ").top, False, 1)
+
+    # inverter: xmni, xmpi above it in an NWell with the ntap, gates joined
+    yn = ir[1] - 0.5                                                 # gate via clear of iref
+    yp = yn + XMNI + 0.9
+    mni = d.place(cell["mni"], x_in, yn, ref="Activ")
+    mpi = d.place(cell["mpi"], x_in, yp, ref="Activ")
+    nt = d.place(cell["nt"], x_in + 0.58, yp + XMPI + 0.6, ref="Activ")
+    ntb = nt.box("Activ")
+    d.rect("NWell", x_in - 0.31, yp - 0.31, ntb.right + 0.24, ntb.top + 0.24)
+    (sn_d, sn_s), (sp_d, sp_s) = mni("Metal1"), mpi("Metal1")
+    d.rect("Metal1", sn_d.left, sn_d.bottom, sn_d.right, gsb[3])     # pdb
+    d.rect("Metal1", gsb[0], gsb[1], sn_d.right, gsb[3])
+    d.rect("Metal1", sn_s.left, tap1.top - 0.01, sn_s.right, sn_s.bottom + 0.01)
+    d.rect("Metal1", sp_s.left, sp_s.top - 0.01, sp_s.right, nt.box("Metal1").top)
+    pn = mni("GatPoly")[0]
+    yg = (yn + XMNI + yp) / 2
+    xg = (sn_s.left + sn_s.right) / 2
+    d.rect("GatPoly", pn.left, pn.top - 0.01, pn.right, yp)
+    d.rect("GatPoly", pn.left, yg - 0.15, xg, yg + 0.15)
+    gate_via(d, xg, yg)
+    # pd on Metal3: down to the bottom edge, across to xmsg's gate
+    pd_x = (xg - 0.2, xg + 0.2)
+    d.rect("Metal3", pd_x[0], 0, pd_x[1], yg + 0.15)
+    d.rect("Metal3", xh - 0.2, yh - 0.2, pd_x[1], yh + 0.2)
 
     # ---- M2: gate bar below (vddc), sources into mid, drains up to the drain bar ----
     g2 = gate_bar(d, p2, y2, True, 1)
@@ -347,7 +416,6 @@ def draw(d):
     cg2 = d.place(cell["cg2"], max(c2_5.right, x_v + 1.0) + M5S, 0)
     cg2_5, cg2_t = cg2.box("Metal5"), cg2.box("TopMetal1")
     d.rect("TopMetal1", x_v - 1.0, yv - 1.0, cg2_t.left + 1.0, yv + 1.0)
-    ir = (3.8, 4.6)                                                  # iref on Metal2
     rbyp = d.place(cell["rbyp"], cg2_5.right + 0.3, ir[1] + 0.6, rot=90)
     bars = rbyp("Metal1")
     for k, bar in enumerate(bars):
@@ -449,6 +517,13 @@ def draw(d):
     d.cuts("Via4", pt1.left + 0.05, pt1.bottom + 0.05, pt1.right - 0.05, pt1.top - 0.05)
     d.rect("TopMetal2", dl0, ys - 1.0, dl1, H)
     d.rect("TopMetal1", cdt[1].left, cdt[1].top - 1.0, cdt[1].left + 2.5, H)
+    # vdd on Metal2 from Rd's upper head down to the inverter's ntap
+    ntm = nt.box("Metal1")
+    xvd = (ntm.left + ntm.right) / 2
+    d.cuts("Via1", ntm.left + 0.05, ntm.bottom + 0.05, ntm.right - 0.05, ntm.top - 0.05)
+    d.rect("Metal2", ntm.left, ntm.bottom, ntm.right, ntm.top)
+    d.rect("Metal2", xvd - 0.25, ntm.bottom, xvd + 0.25, hi.top)
+    d.rect("Metal2", xvd - 0.25, hi.bottom, hi.left + 0.01, hi.top)
 
     # ---- out line to the right edge ----
     d.rect("TopMetal2", c2_t.left, yt[0], W, yt[1])
@@ -467,6 +542,7 @@ def draw(d):
     d.label("TopMetal1", cdt[1].left + 1.25, H - 0.5, "vddc")
     d.label("TopMetal1", x_ib, 0.5, "iref")
     d.label("TopMetal2", (vss_pad[0] + vss_pad[2]) / 2, 0.5, "vss")
+    d.label("Metal3", (pd_x[0] + pd_x[1]) / 2, 0.5, "pd")
     return W, H
 
 

@@ -248,3 +248,24 @@ run). The band centre is the frequency of the S21 peak.
 
 Every row is judged on the extracted core. With the final sizes the schematic misses S21 at
 ss_hot (11.82 dB), so it is a study only, as the architecture's design review accepted (R8).
+
+## 14. The bench reference lost current at the bottom of the supply
+
+The bench reference became a kit PMOS mirror fed by the reference current, so that the iref
+pin sees a real compliance and the mirror can be switched off with the amplifier. With 0.5 um
+long devices the output gave 189 uA instead of 200 uA at ss_cold, 1.08 V, where Mb holds iref
+at 0.76 V and leaves the output 0.32 V of Vsd (operating point, schematic). The devices are
+now 80 um wide and 1 um long, and the output gives 193 uA at ss_cold and 195 uA at ss_hot. The
+remaining shortfall is that of any simple mirror at this supply, well inside the 20 % of the
+reference's tolerance (datasheet, section 10).
+
+## 15. The replica switch moved the core current
+
+The power-down opens the reference path with a switch in Mb's source, where its gate sees the
+whole supply at every corner. Its 10 um drop 12 mV at 200 uA (operating point, tt, schematic),
+not the 2 mV first estimated. That is about the 12 mV that Ls and its line put under M1's source,
+so the replica now sees M1's Vgs, and the core current rose from 5.67 mA to 5.92 mA at tt
+(function bench, schematic). Together with the reference's own 200 uA branch, now counted in
+the supply, the power at tt went from 6.80 mW to 7.57 mW (function bench, schematic), against
+9.6 mW. The switch was kept at this size, because the added current buys S21 at ss_hot
+(11.82 dB to 11.96 dB, sparams bench, schematic) and the power stays within its limit.
