@@ -36,6 +36,18 @@ SHARES = {
     "n.xdut.xcore.xrb.nr1": 0.006,
     "n.xdut.xcore.xmb.nsg13_lv_nmos": 0.003,
     "r.xdut.xcore.xcb.r1": 0.0005,
+    "n.xdut.xcore.xmsb.nsg13_lv_nmos": 0.0004,
+    "n.xbpd.nsg13_lv_pmos": 0.0002,
+    "n.xbpo.nsg13_lv_pmos": 0.0003,
+    "n.xbpu.nsg13_lv_pmos": 0.0,
+    "n.xbns.nsg13_lv_nmos": 0.00005,
+    "n.xbnh.nsg13_lv_nmos": 0.0,
+    "n.xbpi.nsg13_lv_pmos": 0.0,
+    "n.xbni.nsg13_lv_nmos": 0.0,
+    "rpd": 0.00002,
+    "n.xdut.xcore.xmpi.nsg13_lv_pmos": 0.0,
+    "n.xdut.xcore.xmni.nsg13_lv_nmos": 0.00001,
+    "n.xdut.xcore.xmsg.nsg13_lv_nmos": 0.00003,
     "r.xdut.rbond": 0.005,
     "r.xdut.xls.r1": 0.012,
     "r.xdut.xls.rsa": 0.0005,
@@ -48,7 +60,7 @@ SHARES = {
     "r.xdut.xcore.xcd2.r1": 0.0001,
     "r.xdut.xcore.xcd3.r1": 0.0001,
 }
-TOTAL = 0.5599
+TOTAL = 0.56091
 
 
 def write(path, shares, totals=("inoise_spectrum", "onoise_spectrum"), excess=1.0):
@@ -95,7 +107,9 @@ def test_known_shares(tmp_path, capsys):
         "m2_f1": 0.07,
         "cascode_gate_f1": 0.005,
         "tank_f1": 0.0405,
-        "bias_f1": 0.0095,
+        "bias_f1": 0.0099,
+        "reference_f1": 0.00055,
+        "power_down_f1": 0.00006,
         "other_f1": 0.0199,
         "sum_f1": TOTAL,
         "total_f1": TOTAL,
@@ -132,6 +146,9 @@ def test_groups_by_path():
     assert budget.group_of("r.xdut.xcore.xcb.r1") == "bias"
     assert budget.group_of("r.xdut.rw_out") == "tank"
     assert budget.group_of("r.xdut.xcore.xcd1.r1") == "other"
+    assert budget.group_of("n.xbpo.nsg13_lv_pmos") == "reference"
+    assert budget.group_of("rpd") == "power_down"
+    assert budget.group_of("n.xdut.xcore.xmsb.nsg13_lv_nmos") == "bias"
     with pytest.raises(MeasurementError):
         budget.group_of("r.xdut.xcore.xm10.r1")
     with pytest.raises(MeasurementError):
