@@ -12,6 +12,9 @@ lsrc sx sy 1n
 csrc sy rfin 1p
 rload rfout 0 50 noisy=0
 
+* csrc leaves rfin and Lg with no DC path, which can stop the operating point
+rdc  rfin 0 1g noisy=0
+
 .control
 set num_threads=1
 let w = 2 * pi * 5.25e9
