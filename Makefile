@@ -14,7 +14,7 @@ SIM     = signoff sim $(CONFIG)
 AT  = --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --samples 0
 RUN = $(CORNER)$(if $(VDD),_$(VDD)V)$(if $(TEMP),_$(TEMP)C)
 
-.PHONY: all setup coils sparams nf budget sourcepull p1db function supply powerdown crossings test signoff clean
+.PHONY: all setup coils sparams nf budget sourcepull p1db function supply powerdown model iip3 crossings test signoff clean
 
 all: coils
 
@@ -64,6 +64,19 @@ powerdown: coils
 	$(SIM) powerdown $(AT) --out build/powerdown/$(RUN)
 	@echo "== powerdown at $(RUN) =="
 	@cat build/powerdown/$(RUN)/spec/powerdown/$(CORNER)*/post.log
+
+# behavioural model: fitted parameters and figures of the command bench
+model: coils
+	$(SIM) model $(AT) --out build/model/$(RUN)
+	@echo "== model at $(RUN) =="
+	@cat build/model/$(RUN)/spec/model/$(CORNER)*/command.log
+
+# model two-tone beside the extracted core's, at tt (minutes)
+iip3: coils
+	$(SIM) model --corner tt --samples 0 --out build/iip3/model
+	signoff sim benches/iip3.toml twotone --corner tt --samples 0 --out build/iip3/twotone
+	$(PYTHON) -m lna.twotone summary build/iip3/model/spec/model/tt/command.log \
+	    build/iip3/twotone/spec/twotone/tt/post.log --out build/iip3/iip3.txt
 
 # shortest benches at the crossings of the ranges, outside CI
 CROSSINGS = ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
