@@ -102,7 +102,7 @@ The following case was found in the plan as first built.
 --------------------------
 
 The following table holds the findings of the review of the first cut (F1 to F8) and of the
-plan's revision 2 (F9 to F13). The power-down (F9, F11) is not built yet.
+plan's revision 2 (F9 to F13).
 
 .. list-table::
    :header-rows: 1
@@ -170,8 +170,11 @@ plan's revision 2 (F9 to F13). The power-down (F9, F11) is not built yet.
    * - F9
      - A PMOS-mirror reference keeps drawing 200 uA in power-down.
      - major
-     - Reference enable driven by PD (revision 2).
-     - not built yet: the power-down is open in signoff/pending.
+     - The bench reference is a kit PMOS mirror fed by the reference current, with an enable
+       from pd (benches/bias.inc); the supply source feeds the VDD pin and the reference's
+       branch alike.
+     - powerdown bench, project row pd_current: 0.016 uA at tt, 0.020 uA at ss_hot (the hottest
+       sign-off corner) and 0.37 uA at ff, 85 C, 1.32 V (outside CI), extracted.
    * - F10
      - A bare local bypass at M2's gate resonates with the strap.
      - major
@@ -180,8 +183,10 @@ plan's revision 2 (F9 to F13). The power-down (F9, F11) is not built yet.
    * - F11
      - A wake-up bench with a tone through the whole settling takes too long.
      - minor
-     - A free-step transient and one 20 ns tone window (revision 2).
-     - not built yet: the power-down is open in signoff/pending.
+     - A free-step transient tracks the core current against the change worth 0.5 dB from two
+       ac runs; one 20 ns tone at the time it reports confirms the gain.
+     - powerdown bench, project rows wake and wake_gain at every corner: 126 to 166 ns,
+       extracted, in 98 s at tt (design note 16).
    * - F12
      - The gate-resistance estimate, placed in the input loop, overstates its effect.
      - minor

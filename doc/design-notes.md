@@ -269,3 +269,33 @@ so the replica now sees M1's Vgs, and the core current rose from 5.67 mA to 5.92
 the supply, the power at tt went from 6.80 mW to 7.57 mW (function bench, schematic), against
 9.6 mW. The switch was kept at this size, because the added current buys S21 at ss_hot
 (11.82 dB to 11.96 dB, sparams bench, schematic) and the power stays within its limit.
+
+## 16. The wake-up check reads close to its limit by construction
+
+The powerdown bench takes the wake-up time as the moment after which the core current stays
+within the change worth 0.5 dB of gain, from two ac runs (the reference at 200 uA and at
+160 uA, linear between them). At that moment the gain is therefore about 0.5 dB short of its
+final value, and the 20 ns tone that starts there reads the gain 4 to 8 ns later, past the
+tanks' own start-up. The confirmation row wake_gain then reads 0.41 to 0.49 dB (powerdown
+bench, extracted, four corners), near its 0.5 dB limit as the method makes it. The wake-up time
+itself, 126 to 166 ns, is far inside its 1 us limit, and the tone shows that the gain has come
+within 0.5 dB no later than 8 ns after it. The tone gain while on reads 0.15 to 0.2 dB below the
+ac gain (the transient's 4 ps step and the method of reading), so the bench compares the two
+tones with each other and not with the ac run.
+
+## 17. The model's S21 agrees by construction at 5.25 GHz
+
+The model bench takes the input impedance and the transconductance from an ac run with the
+output shorted, and the output impedance from a run with the 50 ohm source at the input. For a
+linear circuit this split gives exactly the transistors' transfer into any load at the frequency
+of the fit, with the reverse coupling held in the output impedance, so model.s21_err_db reads
+about 0.002 dB at every corner (model bench, extracted). It shows that the fit, the compiled
+model and its run agree, not that the model's form is right. The independent figure is the
+largest S21 difference over 5.15 to 5.35 GHz, s21_band_err_db, at most 0.03 dB. A first split,
+with the input impedance taken with the output loaded, gave a real error of 0.41 dB at tt.
+
+The model's IIP3 (-0.5 dBm at tt, model bench) is about 4 dB above the transistors' own two-tone
+test at tt (make iip3, extracted). The cubic term comes from single-tone compression. The
+transistors' IM3 is stronger, probably because the 20 MHz difference tone acts on the bias
+network and the source, which a memoryless cubic cannot hold. This was not run down further.
+Both figures meet the -10 dBm stretch row.
