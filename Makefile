@@ -14,7 +14,7 @@ SIM     = signoff sim $(CONFIG)
 AT  = --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --samples 0
 RUN = $(CORNER)$(if $(VDD),_$(VDD)V)$(if $(TEMP),_$(TEMP)C)
 
-.PHONY: all setup coils sparams nf budget sourcepull p1db function supply powerdown model iip3 crossings test signoff clean
+.PHONY: all setup coils sparams nf budget sourcepull p1db function supply powerdown model iip3 crossings datasheet test signoff clean
 
 all: coils
 
@@ -89,6 +89,10 @@ crossings: coils layout
 	        head -n 1 build/crossings/$$corner/$$bench.log; \
 	    done; \
 	done
+
+# doc/datasheet.md's tables and doc/datasheet_*.png from fresh runs in build/datasheet, outside CI
+datasheet: coils layout iip3
+	$(PYTHON) -m lna.datasheet
 
 # known-answer tests of the measurement code
 test: setup

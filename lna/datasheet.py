@@ -1,0 +1,790 @@
+# ----------------------------------------------------------------------------
+# datasheet.py  datasheet runs, plots and tables
+# ----------------------------------------------------------------------------
+"""Runs the benches that the datasheet needs through `signoff sim` into
+build/datasheet/, draws the plots into doc/ and writes the tables of figures
+into doc/datasheet.md between its marker comments. Every figure comes from
+signoff's spec/values.csv or from a file that a run wrote."""
+
+import argparse
+import hashlib
+import json
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from lna import noise, p1db, p1db_long, powerdown, sparams
+from lna.coils import COILS, PiCoil
+from lna.data import MeasurementError, read_wrdata
+from lna.results import load_limits, read_values
+from lna.rf import BAND_HZ, F0_HZ
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "benches/datasheet.toml"
+SIGNOFF_CONFIG = "signoff/lna.toml"
+LIMITS = "signoff/lna.limits.toml"
+CORE_CONFIG = "signoff/lna_core.toml"
+CORE_REPORT = "build/signoff/lna_core/report.json"
+PENDING = "signoff/pending"
+# make iip3: the model's and the transistors' two-tone runs at tt
+IIP3_MODEL_LOG = "build/iip3/model/spec/model/tt/command.log"
+IIP3_TWOTONE_LOG = "build/iip3/twotone/spec/twotone/tt/post.log"
+OUT = "build/datasheet"
+# seconds each run took, kept for a redraw without runs
+TIMES = "times.json"
+DOC = "doc/datasheet.md"
+PLOTS = "doc"
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+LONG_CORNERS = ("tt", "ss_cold", "ff_cold")
+IREF_CORNERS = ("ss_hot_iref160", "ss_hot_iref240")
+IREF_NOMINAL_CORNER = "ss_hot"
+# off current at fast and hot, at the top of the supply, outside the sign-off corners
+HOT_CORNER = "ff_hot_hv"
+WAKE_CORNER = "tt"
+# the bench reference of benches/power.inc
+REFERENCE_SOURCE = "ibg"
+SAMPLES = 10
+MISMATCH_CORNER = "tt"
+MISMATCH_BENCHES = ("sparams", "noise")
+JOBS = 2
+
+PLOT_SPAN_HZ = (4.5e9, 6.0e9)
+PLOT_LIMIT_BYTES = 200_000
+CORNER_COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
+
+MARKER = "<!-- table {name} {edge} -->"
+
+
+# ---- runs --------------------------------------------------------------------
+
+@dataclass
+class Run:
+    name: str
+    config: str
+    benches: tuple
+    corners: tuple
+    samples: int = 0
+    schematic: bool = False
+    seconds: float = 0.0
+    missed: list = field(default_factory=list)
+
+    @property
+    def folder(self):
+        return ROOT / OUT / self.name
+
+    def command(self):
+        command = ["signoff", "sim", self.config, *self.benches, "--corner", ",".join(self.corners),
+                   "--samples", str(self.samples), "-j", str(JOBS), "--out", f"{OUT}/{self.name}"]
+        if self.schematic:
+            command.append("--schematic")
+        return command
+
+    def shown(self):
+        return " ".join(self.command())
+
+    def bench_dir(self, bench, corner):
+        return self.folder / "spec" / bench / corner
+
+    def values(self):
+        return read_values(self.folder / "spec" / "values.csv")
+
+
+def runs(benches_available):
+    """The datasheet's runs; the model bench joins the corner run once it exists."""
+    corner_benches = ["sparams", "noise", "p1db", "function", "sourcepull", "powerdown"]
+    if "model" in benches_available:
+        corner_benches.append("model")
+    return {
+        "corners": Run("corners", CONFIG, tuple(corner_benches), CORNERS),
+        # --samples reaches every bench and corner of a run, so mismatch runs on its own
+        "mismatch": Run("mismatch", CONFIG, MISMATCH_BENCHES, (MISMATCH_CORNER,), samples=SAMPLES),
+        "long": Run("p1db_long", CONFIG, ("p1db_long",), LONG_CORNERS),
+        "iref": Run("iref", CONFIG, ("sparams_iref",), IREF_CORNERS),
+        "hot": Run("powerdown_hot", CONFIG, ("powerdown",), (HOT_CORNER,)),
+        "budget": Run("budget", SIGNOFF_CONFIG, ("budget",), CORNERS, schematic=True),
+    }
+
+
+def execute(run):
+    """One `signoff sim`; a missed row is a figure for the datasheet, any other failure stops."""
+    print(f"== {run.shown()}", flush=True)
+    start = time.monotonic()
+    result = subprocess.run(run.command(), cwd=ROOT, capture_output=True, text=True)
+    run.seconds = time.monotonic() - start
+    log = run.folder.parent / f"{run.name}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(result.stdout + result.stderr)
+    run.missed = [line for line in result.stdout.splitlines() if line.startswith("row ") and ", missed:" in line]
+    if result.returncode != 0 and not (result.returncode == 1 and run.missed):
+        raise MeasurementError(f"{run.name}: signoff sim exited {result.returncode}, see {log}")
+    if not (run.folder / "spec" / "values.csv").is_file():
+        raise MeasurementError(f"{run.name}: signoff sim left no spec/values.csv")
+    for line in run.missed:
+        print(f"   {line}")
+    print(f"   {run.seconds:.0f} s", flush=True)
+    times = ROOT / OUT / TIMES
+    recorded = json.loads(times.read_text()) if times.is_file() else {}
+    recorded[run.name] = round(run.seconds)
+    times.write_text(json.dumps(recorded, indent=1) + "\n")
+
+
+def benches_of(config_path):
+    """Bench names of a configuration and of the files it includes."""
+    config = tomllib.loads((ROOT / config_path).read_text())
+    included = config.get("include", [])
+    names = []
+    for path in [included] if isinstance(included, str) else included:
+        names += benches_of(path)
+    return names + [bench["name"] for bench in config.get("bench", [])]
+
+
+# ---- readers -----------------------------------------------------------------
+
+def corner_figures(values, row, corners):
+    """{corner: value} of one row, from read_values' result; a corner without its figure fails."""
+    if row not in values:
+        raise MeasurementError(f"row {row}: no figure in values.csv")
+    found = {}
+    for where, value, _ in values[row]:
+        if where in found:
+            raise MeasurementError(f"row {row}: two figures at {where}")
+        found[where] = value
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise MeasurementError(f"row {row}: no figure at {', '.join(missing)}")
+    return {corner: found[corner] for corner in corners}
+
+
+def sample_figures(values, row, corner, samples):
+    """Values of a mismatch row at one corner, one a sample; a missing sample fails."""
+    if row not in values:
+        raise MeasurementError(f"row {row}: no figure in values.csv")
+    pattern = re.compile(rf"{re.escape(corner)} sample (\d+)$")
+    found = {}
+    for where, value, _ in values[row]:
+        match = pattern.match(where)
+        if match:
+            found[int(match.group(1))] = value
+    missing = [number for number in range(1, samples + 1) if number not in found]
+    if missing:
+        raise MeasurementError(f"row {row}: no figure for sample {missing[0]} at {corner}")
+    return [found[number] for number in range(1, samples + 1)]
+
+
+def read_printed(path):
+    """Figures a post script printed as "name = number"; notes are skipped, a garbled figure fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("note:"):
+            continue
+        name, sign, value = line.partition(" = ")
+        if not sign or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_.]*", name):
+            raise MeasurementError(f"{path}:{number}: not a figure: {line!r}")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: {value!r} is not a number") from None
+    if not figures:
+        raise MeasurementError(f"{path}: no figures")
+    return figures
+
+
+def printed_figure(path, name):
+    """A figure the deck printed in its log ("name = number")."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", path.read_text(), flags=re.MULTILINE)
+    if not match:
+        raise MeasurementError(f"{path}: no figure {name}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise MeasurementError(f"{path}: {name} = {match.group(1)!r} is not a number") from None
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([fpnumk]?)[a-z]*", text.lower())
+    if not match:
+        raise MeasurementError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def source_value(deck, name):
+    """DC value of a plain two-node source in a run's deck, in its unit."""
+    path = Path(deck)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    found = re.findall(rf"^{re.escape(name)}\s+\S+\s+\S+\s+(?:dc\s+)?(\S+)\s*$", path.read_text(),
+                       flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: {len(found)} sources named {name}, expected one with a plain value")
+    return spice_number(found[0])
+
+
+@dataclass(frozen=True)
+class Netlist:
+    kind: str
+    rf_devices: int
+
+    def shown(self):
+        where = "extracted core (Magic, capacitance)" if self.kind == "extracted" else "schematic core"
+        return (f"{where}, {self.rf_devices} transistor fingers on the kit's RF device model "
+                f"(rfmode=1)")
+
+
+def netlist_of(bench_dir):
+    """Netlist a run simulated, from the cells file signoff wrote beside its deck."""
+    path = Path(bench_dir) / "cells.spice"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    text = path.read_text()
+    head = "\n".join(text.splitlines()[:3])
+    kind = "extracted" if "extracted by" in head else "schematic"
+    fingers = 0
+    for line in text.splitlines():
+        if line.startswith("*") or "rfmode=1" not in line:
+            continue
+        count = re.search(r"\bm=(\d+)", line)
+        fingers += int(count.group(1)) if count else 1
+    return Netlist(kind, fingers)
+
+
+def run_netlist(run, bench, corners):
+    """The one netlist that every corner of a bench ran on; a mixture fails."""
+    kinds = {netlist_of(run.bench_dir(bench, corner)) for corner in corners}
+    if len(kinds) != 1:
+        raise MeasurementError(f"{run.name}: {bench} ran on different netlists at different corners")
+    return kinds.pop()
+
+
+def p1db_bench_point(bench_dir):
+    """(ip1db, compressed) of the sign-off p1db bench from its own waveform file."""
+    time_s, columns = read_wrdata(Path(bench_dir) / "p1db.txt", p1db.COLUMNS)
+    result, compressed = p1db.figures(time_s, *columns.T)
+    return result["ip1db_dbm"], compressed
+
+
+def long_sweep(bench_dir):
+    """Levels, gains and the input P1dB (None without 1 dB compression) of the longer sweep."""
+    time_s, columns = read_wrdata(Path(bench_dir) / "p1db_long.txt", ["v(rfout)"])
+    gains = p1db_long.level_gains(time_s, columns[:, 0])
+    return p1db_long.LEVELS_DBM, gains, p1db_long.input_p1db(p1db_long.LEVELS_DBM, gains)
+
+
+def coil_rows(coils=COILS, f_hz=F0_HZ):
+    """(name, L in nH, series resistance, Q) of each coil at f_hz with one end grounded."""
+    return [(name, l_nh, PiCoil(l_nh).rs_ohm, PiCoil(l_nh).q(f_hz)) for name, l_nh in coils.items()]
+
+
+def read_pending(path):
+    rows = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        rows.append((key, reason.strip()))
+    if not rows:
+        raise MeasurementError(f"{path}: no open items")
+    return rows
+
+
+def core_report(path=CORE_REPORT):
+    """report.json of the core's sign-off, or None when it is missing or older than its inputs."""
+    path = ROOT / path
+    if not path.is_file():
+        return None
+    report = json.loads(path.read_text())
+    for name, digest in report.get("inputs", {}).items():
+        source = (ROOT / name).resolve()
+        if not source.is_file() or hashlib.sha256(source.read_bytes()).hexdigest() != digest:
+            return None
+    return report
+
+
+# ---- plots -------------------------------------------------------------------
+
+def _axes(title, ylabel, xlabel="Frequency (GHz)"):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+    axes.set_title(title, fontsize=10)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    return figure, axes
+
+
+def _save(figure, path):
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    size = Path(path).stat().st_size
+    if size > PLOT_LIMIT_BYTES:
+        raise MeasurementError(f"{path}: {size} bytes, more than {PLOT_LIMIT_BYTES}")
+    return path
+
+
+def _band(axes):
+    axes.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.9", zorder=0)
+
+
+def plot_sparam(curves, index, title, limit, path):
+    """One S-parameter in dB over the plot span, a curve a corner."""
+    figure, axes = _axes(f"{title} at each corner", f"{title} (dB)")
+    _band(axes)
+    for corner, (freq, s) in curves.items():
+        span = (freq >= PLOT_SPAN_HZ[0]) & (freq <= PLOT_SPAN_HZ[1])
+        axes.plot(freq[span] / 1e9, sparams.db(s[span, index[0], index[1]]), label=corner,
+                  color=CORNER_COLOURS.get(corner))
+    if limit is not None:
+        axes.axhline(limit, color="0.4", linestyle="--", linewidth=1, label=f"limit {limit:g} dB")
+    axes.set_xlim(PLOT_SPAN_HZ[0] / 1e9, PLOT_SPAN_HZ[1] / 1e9)
+    axes.legend(fontsize=8)
+    return _save(figure, path)
+
+
+def plot_nf(curves, limit, path):
+    figure, axes = _axes("Noise figure, 50 ohm source at 290 K", "NF (dB)")
+    for corner, (freq, nf) in curves.items():
+        axes.plot(freq / 1e9, nf, marker=".", label=corner, color=CORNER_COLOURS.get(corner))
+    axes.axhline(limit, color="0.4", linestyle="--", linewidth=1, label=f"limit {limit:g} dB")
+    axes.set_ylim(0, limit + 0.5)
+    axes.legend(fontsize=8, ncol=2)
+    return _save(figure, path)
+
+
+def plot_compression(sweeps, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (power, gain) = plt.subplots(1, 2, figsize=(8.0, 3.6), dpi=100)
+    for corner, (levels, gains, point) in sweeps.items():
+        colour = CORNER_COLOURS.get(corner)
+        power.plot(levels, levels + gains, marker=".", label=corner, color=colour)
+        gain.plot(levels, gains, marker=".", label=corner, color=colour)
+        if point is not None:
+            gain.plot([point], [gains[0] - 1], marker="o", fillstyle="none", color=colour)
+    power.set_title("Output power at 5.25 GHz", fontsize=10)
+    power.set_ylabel("Output power (dBm)")
+    gain.set_title("Gain; circles mark the input P1dB", fontsize=10)
+    gain.set_ylabel("Transducer gain (dB)")
+    for axes in (power, gain):
+        axes.set_xlabel("Available input power (dBm)")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8)
+    return _save(figure, path)
+
+
+def plot_iref(curves, path):
+    figure, axes = _axes("S21 at ss_hot against the bench reference current", "S21 (dB)")
+    _band(axes)
+    for label, (freq, s) in curves.items():
+        span = (freq >= PLOT_SPAN_HZ[0]) & (freq <= PLOT_SPAN_HZ[1])
+        axes.plot(freq[span] / 1e9, sparams.db(s[span, 1, 0]), label=label)
+    axes.set_xlim(PLOT_SPAN_HZ[0] / 1e9, PLOT_SPAN_HZ[1] / 1e9)
+    axes.legend(fontsize=8)
+    return _save(figure, path)
+
+
+# ---- tables ------------------------------------------------------------------
+
+def markdown(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def run_line(run, benches, corners):
+    netlist = run_netlist(run, benches[0], corners)
+    return (f"Run: `{run.shown()}` ({', '.join(benches)} at {', '.join(corners)}), "
+            f"{netlist.shown()}.")
+
+
+def bound_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec:
+        return f"at least {spec['min']:g}{unit}"
+    return f"at most {spec['max']:g}{unit}"
+
+
+def number(value, row=""):
+    if row.startswith("mu"):
+        return f"{value:.5f}"
+    return f"{value:.2f}"
+
+
+def electrical_table(run, mismatch, limits, benches_available):
+    values = run.values()
+    mismatch_values = mismatch.values()
+    rows = []
+    for name, spec in limits.items():
+        bench, figure_name = spec["figure"].split(".", 1)
+        about = spec.get("about", "").split(":")[0]
+        limit = bound_text(spec) + (" (stretch)" if spec.get("stretch") else "")
+        if bench not in benches_available:
+            rows.append([name, about, bench, limit, "not built", "", "", ""])
+            continue
+        if "samples" in spec:
+            if bench not in mismatch.benches:
+                raise MeasurementError(f"row {name}: bench {bench} has no mismatch run")
+            figures = sample_figures(mismatch_values, name, MISMATCH_CORNER, spec["samples"])
+            cells = [f"{min(figures):.2f} to {max(figures):.2f} ({len(figures)} samples)", "", "", ""]
+            rows.append([name, about, bench, limit, *cells])
+            continue
+        corners = tuple(spec.get("corners", CORNERS))
+        figures = corner_figures(values, name, corners)
+        cells = []
+        for corner in CORNERS:
+            if corner not in figures:
+                cells.append("")
+            elif bench == "p1db":
+                point, compressed = p1db_bench_point(run.bench_dir("p1db", corner))
+                if abs(point - figures[corner]) > 1e-3:
+                    raise MeasurementError(f"p1db at {corner}: {point:.4g} from the waveform, "
+                                           f"{figures[corner]:.4g} in values.csv")
+                cells.append(number(point) if compressed else f"> {point:g} (bound)")
+            else:
+                cells.append(number(figures[corner], name))
+        rows.append([name, about, bench, limit, *cells])
+    return markdown(["Row", "Figure", "Bench", "Limit", *CORNERS], rows)
+
+
+def electrical_text(run, mismatch, limits, benches_available):
+    benches = [bench for bench in run.benches if bench in benches_available]
+    return "\n\n".join([
+        electrical_table(run, mismatch, limits, benches_available),
+        run_line(run, benches, CORNERS),
+        f"Mismatch rows: {run_line(mismatch, list(mismatch.benches), (MISMATCH_CORNER,))[5:]}",
+    ])
+
+
+def stability_text(run):
+    rows = []
+    for corner in CORNERS:
+        figures = read_printed(run.bench_dir("sparams", corner) / "post.log")
+        rows.append([corner, f"{figures['k_min']:.2f}", f"{figures['k_min_ghz']:.2f}",
+                     f"{figures['mu_min']:.5f}", f"{figures['mu_min_ghz']:.2f}",
+                     f"{figures['s22_peak_db']:.4f}"])
+    header = ["Corner", "K min, 0.1 to 20 GHz", "at (GHz)", "mu min, 0.1 to 40 GHz", "at (GHz)",
+              "peak abs S22 (dB)"]
+    return markdown(header, rows) + "\n\n" + run_line(run, ["sparams"], CORNERS)
+
+
+def budget_text(run):
+    groups = [
+        ("lg_series_f1", "Lg, series resistance"),
+        ("lg_rfin_sub_f1", "Lg, substrate at rfin"),
+        ("lg_gate_sub_f1", "Lg, substrate at the gate side"),
+        ("input_line_f1", "line from Lg to the core"),
+        ("gate_estimate_f1", "gate resistance estimate"),
+        ("m1_f1", "M1, input device"),
+        ("m2_f1", "M2, cascode"),
+        ("cascode_gate_f1", "cascode gate bypass"),
+        ("tank_f1", "load tank, tap and lines"),
+        ("bias_f1", "bias network"),
+        ("reference_f1", "the bench's reference mirror"),
+        ("power_down_f1", "pd driver, inverter and gate switch"),
+        ("other_f1", "Ls, bond wire, capacitors, Rd"),
+        ("sum_f1", "sum of the groups"),
+        ("total_f1", "total from .noise"),
+    ]
+    figures = {corner: read_printed(run.bench_dir("budget", corner) / "post.log") for corner in CORNERS}
+    rows = []
+    for key, label in groups:
+        cells = []
+        for corner in CORNERS:
+            if key not in figures[corner]:
+                raise MeasurementError(f"budget at {corner}: no figure {key}")
+            cells.append(f"{figures[corner][key]:.4f}")
+        rows.append([label, *cells])
+    rows.append(["NF at 5.25 GHz (dB)", *[f"{figures[corner]['nf_db']:.2f}" for corner in CORNERS]])
+    return markdown(["Share of F - 1 at 5.25 GHz", *CORNERS], rows) + "\n\n" + run_line(run, ["budget"], CORNERS)
+
+
+def coils_text():
+    rows = [[name, f"{l_nh:.2f}", f"{rs:.2f}", f"{q:.1f}"] for name, l_nh, rs, q in coil_rows()]
+    return (markdown(["Coil", "L (nH)", "Series resistance (ohm)", "Q at 5.25 GHz, one end grounded"], rows)
+            + "\n\nComputed by lna/coils.py (PiCoil) from the Pi model's quadratic fits in L.")
+
+
+def p1db_text(run, sweeps, limit):
+    values = run.values()
+    figures = corner_figures(values, "ip1db_long", LONG_CORNERS)
+    rows = []
+    for corner in LONG_CORNERS:
+        levels, gains, point = sweeps[corner]
+        if point is None:
+            shown = f"no 1 dB compression up to {levels[-1]:g} dBm"
+            output = ""
+        else:
+            if abs(point - figures[corner]) > 1e-3:
+                raise MeasurementError(f"p1db_long at {corner}: {point:.4g} from the waveform, "
+                                       f"{figures[corner]:.4g} in values.csv")
+            shown = f"{point:.2f}"
+            output = f"{point + gains[0] - 1:.2f}"
+        rows.append([corner, f"{gains[0]:.2f}", shown, output, f"{gains[0] - gains[-1]:.2f}",
+                     bound_text(limit)])
+    header = ["Corner", "Gain at -30 dBm (dB)", "Input P1dB (dBm)", "Output P1dB (dBm)",
+              "Compression at -6 dBm (dB)", "Limit"]
+    return markdown(header, rows) + "\n\n" + run_line(run, ["p1db_long"], LONG_CORNERS)
+
+
+def iip3_text(run, benches_available):
+    """The model's IIP3 at each corner beside the transistors' two-tone at tt (make iip3)."""
+    rows = []
+    model = corner_figures(run.values(), "iip3", CORNERS) if "model" in benches_available else {}
+    twotone = printed_figure(ROOT / IIP3_TWOTONE_LOG, "iip3_dbm")
+    model_tt = printed_figure(ROOT / IIP3_MODEL_LOG, "iip3_dbm")
+    for corner in CORNERS:
+        rows.append([corner, f"{model[corner]:.2f}" if corner in model else "not built",
+                     f"{model_tt:.2f}" if corner == "tt" else "",
+                     f"{twotone:.2f}" if corner == "tt" else "not run"])
+    header = ["Corner", "IIP3, model, sign-off run (dBm)", "IIP3, model, make iip3 (dBm)",
+              "IIP3, transistor two-tone (dBm)"]
+    return "\n\n".join([
+        markdown(header, rows),
+        run_line(run, ["model"], CORNERS),
+        f"make iip3: {IIP3_MODEL_LOG} (the model bench at tt) and {IIP3_TWOTONE_LOG} (benches/twotone.sp, "
+        "extracted core, -30 dBm a tone, 100 ns after 10 ns of settling).",
+    ])
+
+
+def iref_text(iref_run, corner_run):
+    curves = {}
+    rows = []
+    nominal_dir = corner_run.bench_dir("sparams", IREF_NOMINAL_CORNER)
+    entries = [(corner, iref_run.bench_dir("sparams_iref", corner)) for corner in IREF_CORNERS]
+    entries.insert(1, (IREF_NOMINAL_CORNER, nominal_dir))
+    values = iref_run.values()
+    s21_rows = corner_figures(values, "s21_iref", IREF_CORNERS)
+    for corner, folder in entries:
+        figures = read_printed(folder / "post.log")
+        if corner == IREF_NOMINAL_CORNER:
+            current_ua = source_value(folder / "run.sp", REFERENCE_SOURCE) * 1e6
+        else:
+            current_ua = printed_figure(folder / "run.log", "iref_ua")
+            if abs(figures["s21_min_db"] - s21_rows[corner]) > 1e-3:
+                raise MeasurementError(f"{corner}: S21 in post.log and values.csv differ")
+        rows.append([corner, f"{current_ua:.0f}", f"{figures['s21_min_db']:.2f}", f"{figures['s21_f0_db']:.2f}",
+                     f"{figures['s11_max_db']:.2f}", f"{figures['s22_max_db']:.2f}", f"{figures['k_min']:.2f}"])
+        curves[f"{current_ua:.0f} uA"] = sparams.read(folder / "lna.s2p")
+    header = ["Corner", "Reference (uA)", "S21 min (dB)", "S21 at 5.25 GHz (dB)", "S11 max (dB)",
+              "S22 max (dB)", "K min"]
+    text = "\n\n".join([
+        markdown(header, rows),
+        run_line(iref_run, ["sparams_iref"], IREF_CORNERS),
+        f"The 200 uA row is the sparams bench at {IREF_NOMINAL_CORNER} from `{corner_run.shown()}`.",
+    ])
+    return text, curves
+
+
+def layout_text(report, command):
+    checks = report["checks"]
+    area = report["figures"]["lna_core.area_um2"]
+    rows = [
+        ["Area, bounding box", f"{area:.0f} um2"],
+        ["DRC (kit deck)", f"{checks['drc']['status']}: {checks['drc']['items'][0]['text']}"],
+        ["LVS", f"{checks['lvs']['status']}: {checks['lvs']['items'][0]['text']}"],
+        ["Extracted wiring", f"{report['figures']['lna_core.wiring_fF']:.0f} fF"],
+        ["S21 row on the extracted core", f"{checks['spec']['status']}: {checks['spec']['items'][0]['text']}"],
+        ["Verdict", report["verdict"]],
+    ]
+    return (markdown(["Item", "Result"], rows)
+            + f"\n\nFrom {CORE_REPORT} of `{command}` (signoff {report['version']}).")
+
+
+def model_text(run, benches_available):
+    if "model" not in benches_available:
+        rows = [[corner, "not built", "not built"] for corner in CORNERS]
+        note = "The configuration has no model bench yet."
+    else:
+        values = run.values()
+        error = corner_figures(values, "model_s21", CORNERS)
+        iip3 = corner_figures(values, "iip3", CORNERS)
+        rows = [[corner, f"{error[corner]:.2f}", f"{iip3[corner]:.2f}"] for corner in CORNERS]
+        note = run_line(run, ["model"], CORNERS)
+    return markdown(["Corner", "S21 error at 5.25 GHz (dB)", "IIP3, model (dBm)"], rows) + "\n\n" + note
+
+
+def powerdown_text(run, hot):
+    rows = []
+    for source, corner in [(run, corner) for corner in CORNERS] + [(hot, HOT_CORNER)]:
+        figures = read_printed(source.bench_dir("powerdown", corner) / "post.log")
+        rows.append([corner, f"{figures['pd_current_ua']:.3f}", f"{figures['wake_ns']:.0f}",
+                     f"{figures['band_ma']:.2f}", f"{figures['wake_gain_drop_db']:.2f}"])
+    header = ["Corner", "Supply current, pd high (uA)", "Wake-up (ns)", "Band of core current (mA)",
+              "Gain short of its value while on, at the wake-up time (dB)"]
+    return "\n\n".join([
+        markdown(header, rows),
+        run_line(run, ["powerdown"], CORNERS),
+        f"{HOT_CORNER} (ff, bcs, 1.32 V, 85 C): {run_line(hot, ['powerdown'], (HOT_CORNER,))[5:]}",
+    ])
+
+
+def plot_wake(folder, path):
+    """Core current and pd through the wake-up, with the time the bench reports."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    (icore_on, gain_on, icore_low, gain_low), (time_s, pd, _, icore), _ = powerdown.read(folder)
+    band = powerdown.band_from_gain(icore_on, gain_on, icore_low, gain_low)
+    wake = read_printed(Path(folder) / "post.log")["wake_ns"]
+    since = (time_s - powerdown.PD_FALL_S) * 1e9
+    shown = (since >= -50) & (since <= 600)
+    figure, current = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+    current.plot(since[shown], icore[shown] * 1e3, color="black", label="core current")
+    current.axhspan((icore_on - band) * 1e3, (icore_on + band) * 1e3, color="0.9", zorder=0,
+                    label="change worth 0.5 dB")
+    current.axvline(wake, color="tab:red", linestyle="--", linewidth=1, label=f"wake-up, {wake:.0f} ns")
+    current.set_xlabel("Time from pd falling (ns)")
+    current.set_ylabel("Core current (mA)")
+    current.grid(True, alpha=0.3)
+    level = current.twinx()
+    level.plot(since[shown], pd[shown], color="tab:blue", linewidth=1, label="pd")
+    level.set_ylabel("pd (V)")
+    current.set_title(f"Wake-up at {WAKE_CORNER}", fontsize=10)
+    handles = current.get_legend_handles_labels()
+    extra = level.get_legend_handles_labels()
+    current.legend(handles[0] + extra[0], handles[1] + extra[1], fontsize=8, loc="center right")
+    return _save(figure, path)
+
+
+def pending_text():
+    rows = [[f"`{key}`", reason] for key, reason in read_pending(ROOT / PENDING)]
+    return markdown(["Item", "Reason"], rows) + "\n\nRead from signoff/pending."
+
+
+def runs_text(all_runs, core_command):
+    times = ROOT / OUT / TIMES
+    if not times.is_file():
+        raise MeasurementError(f"{times}: missing, the runs have not been made")
+    recorded = json.loads(times.read_text())
+    missing = [run.name for run in all_runs if run.name not in recorded]
+    if missing:
+        raise MeasurementError(f"{times}: no time for {', '.join(missing)}")
+    rows = [[f"`{run.shown()}`", str(recorded[run.name])] for run in all_runs]
+    rows.append([f"`{core_command}`", str(recorded["core"]) if "core" in recorded else "report reused"])
+    return markdown(["Run", "Time (s)"], rows)
+
+
+# ---- document ----------------------------------------------------------------
+
+def fill(text, tables):
+    """Replaces each marked table of text; a marker missing or out of order fails."""
+    for name, body in tables.items():
+        begin = MARKER.format(name=name, edge="begin")
+        end = MARKER.format(name=name, edge="end")
+        if text.count(begin) != 1 or text.count(end) != 1:
+            raise MeasurementError(f"{DOC}: table {name} needs one begin and one end marker")
+        if text.index(end) < text.index(begin):
+            raise MeasurementError(f"{DOC}: table {name}'s end marker comes first")
+        head, rest = text.split(begin)
+        _, tail = rest.split(end)
+        text = f"{head}{begin}\n{body}\n{end}{tail}"
+    return text
+
+
+def build(run_benches=True):
+    available = benches_of(CONFIG)
+    plan = runs(available)
+    core_command = None
+    if run_benches:
+        (ROOT / OUT / TIMES).unlink(missing_ok=True)
+        for run in plan.values():
+            execute(run)
+    report = core_report()
+    if report is None:
+        core_command = f"signoff run {CORE_CONFIG} -j {JOBS}"
+        print(f"== {core_command}", flush=True)
+        start = time.monotonic()
+        result = subprocess.run(core_command.split(), cwd=ROOT, capture_output=True, text=True)
+        times = ROOT / OUT / TIMES
+        recorded = json.loads(times.read_text()) if times.is_file() else {}
+        recorded["core"] = round(time.monotonic() - start)
+        times.write_text(json.dumps(recorded, indent=1) + "\n")
+        if result.returncode != 0:
+            raise MeasurementError(f"{core_command} exited {result.returncode}:\n{result.stdout[-2000:]}")
+        report = core_report()
+        if report is None:
+            raise MeasurementError(f"{CORE_REPORT}: missing or stale after {core_command}")
+    shown_core = core_command or f"signoff run {CORE_CONFIG}"
+
+    limits = load_limits(ROOT / LIMITS)
+    limits.update(load_limits(ROOT / SIGNOFF_CONFIG))
+    long_limit = load_limits(ROOT / CONFIG)["ip1db_long"]
+    corners, mismatch, long = plan["corners"], plan["mismatch"], plan["long"]
+    iref, budget, hot = plan["iref"], plan["budget"], plan["hot"]
+
+    # plots
+    touchstone = {corner: sparams.read(corners.bench_dir("sparams", corner) / "lna.s2p") for corner in CORNERS}
+    plot_sparam(touchstone, (1, 0), "S21", limits["s21"]["min"], ROOT / PLOTS / "datasheet_s21.png")
+    plot_sparam(touchstone, (0, 0), "S11", limits["s11"]["max"], ROOT / PLOTS / "datasheet_s11.png")
+    plot_sparam(touchstone, (1, 1), "S22", limits["s22"]["max"], ROOT / PLOTS / "datasheet_s22.png")
+    nf_curves = {}
+    for corner in CORNERS:
+        freq, density = noise.read_density(corners.bench_dir("noise", corner) / "inoise.txt")
+        nf_curves[corner] = (freq, noise.nf_db(density))
+    plot_nf(nf_curves, limits["nf"]["max"], ROOT / PLOTS / "datasheet_nf.png")
+    sweeps = {corner: long_sweep(long.bench_dir("p1db_long", corner)) for corner in LONG_CORNERS}
+    plot_compression(sweeps, ROOT / PLOTS / "datasheet_p1db.png")
+    iref_table, iref_curves = iref_text(iref, corners)
+    plot_iref(iref_curves, ROOT / PLOTS / "datasheet_iref.png")
+    plot_wake(corners.bench_dir("powerdown", WAKE_CORNER), ROOT / PLOTS / "datasheet_wake.png")
+
+    tables = {
+        "electrical": electrical_text(corners, mismatch, limits, available),
+        "budget": budget_text(budget),
+        "coils": coils_text(),
+        "p1db": p1db_text(long, sweeps, long_limit),
+        "iip3": iip3_text(corners, available),
+        "stability": stability_text(corners),
+        "powerdown": powerdown_text(corners, hot),
+        "iref": iref_table,
+        "layout": layout_text(report, shown_core),
+        "model": model_text(corners, available),
+        "pending": pending_text(),
+    }
+    tables["runs"] = runs_text(list(plan.values()), shown_core)
+    path = ROOT / DOC
+    text = fill(path.read_text(), tables)
+    path.write_text(text)
+    return plan
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--no-run", action="store_true",
+                        help="draw and write from the runs already in build/datasheet")
+    args = parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        build(run_benches=not args.no_run)
+    except (MeasurementError, OSError, KeyError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet written in {time.monotonic() - start:.0f} s: {DOC} and {PLOTS}/datasheet_*.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,338 @@
+# gigacascode-lna: datasheet
+
+gigacascode-lna is a 5.25 GHz low-noise amplifier for the receive path of a 5 GHz Wi-Fi radio
+on IHP SG13G2. The tables of figures in this datasheet are written by `make datasheet`
+(lna/datasheet.py) from fresh runs of the project's benches through `signoff sim`, and every
+table names the run that made it. The prose around them is hand-written.
+
+## 1. Description
+
+The amplifier is an inductively degenerated common-source stage under a cascode, both on sg13_lv
+MOS. The input device M1 is 68 fingers of 2.4 um at 0.13 um, and the cascode M2 is 48 such
+fingers. A cap_cmim (Cex) across M1's gate and source sets the input Q, so that the noise match
+and the 50 ohm power match fall together. The gate coil Lg and the source coil Ls resonate with
+M1's gate capacitance and Cex at 5.25 GHz, and Ls sets the real part of the input impedance to
+50 ohm.
+
+The drain tank Ld with the tapped pair C1 and C2 matches Ld's parallel loss resistance to the
+50 ohm output port, which has the mixer's 50 fF beside it. M2's gate sits on the decoupled
+supply vddc, with a bypass damped by a series rppd resistor at the gate strap. The supply reaches
+vddc through the bond wire and the damping resistor Rd. The bias is a replica Mb of two of M1's
+fingers, fed by the 200 uA reference through an rppd resistor, so that the core current is the
+reference times the finger ratio of 34.
+
+The coils, the bond wire and the lines between the core's edge and the coils are lumped models
+outside the drawn core (lna_core), which holds the transistors, the capacitors and the bias.
+
+```
+ VDD --[bond wire 1 nH, 0.5 ohm]-- vdd --Rd--+-- vddc ----------+---------------+
+                                             |                  |               |
+                                        Cdec 22 pF          Ld 2.10 nH      M2 gate --Cg2 5.1 pF--Rbyp 10 ohm-- VSS
+                                             |                  |
+                                            VSS               drain ---- M2 (cascode, 48 x 2.4 um)
+                                                                |          |
+                                                      C1 -------+         mid
+                                                      |                    |
+                                         RFOUT -------+                   M1 (input, 68 x 2.4 um)
+                                                      |                  gate   source
+                                                      C2                  |  Cex  |
+                                                      |                   g --||-- src
+                                                     VSS                  |       |
+ RFIN --Lg 2.69 nH-- in --Cin-----------------------------------------------+    Ls 0.41 nH
+                                                                          |       |
+                                                                         Rb      VSS
+                                                                          |
+                               IREF 200 uA --> Mb (2 of M1's fingers, diode), Cb
+```
+
+## 2. Pins
+
+The following table lists the pins of the amplifier (subcircuit lna in netlist/lna.sp).
+
+| Pin | Direction | Function |
+|---|---|---|
+| rfin | input | RF input, 50 ohm, 5.15 to 5.35 GHz |
+| rfout | output | RF output into 50 ohm with 50 fF beside it |
+| vdd | supply | 1.08 to 1.32 V, through the 1 nH bond wire |
+| vss | ground | ground and substrate |
+| iref | input | 200 uA reference current into the replica Mb |
+| pd | input | power-down, active high, CMOS levels from VDD (comes with the power-down) |
+
+The pin pd is not built yet. It comes with the power-down of section 9, which also turns the
+reference into a kit PMOS mirror fed by the bench's current source.
+
+## 3. Operating conditions
+
+The amplifier is specified and simulated under the following conditions.
+
+| Condition | Value |
+|---|---|
+| Supply voltage | 1.08 to 1.32 V, 1.2 V typical |
+| Junction temperature | -40 to 85 C, 27 C typical |
+| Reference current | 200 uA into iref |
+| Source and load | 50 ohm at both ports |
+| Load beside the output port | 50 fF (the next stage) |
+| Band | 5.15 to 5.35 GHz, 5.25 GHz centre |
+
+The sign-off corners are tt (typical process, 1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C),
+ss_hot (slow, 1.08 V, 85 C) and ff_cold (fast, 1.32 V, -40 C). Resistors and capacitors are at
+their worst-case corner (wcs) with slow transistors and at their best-case corner (bcs) with fast
+ones. Noise figure is always referred to a 50 ohm source at 290 K, whatever the die temperature.
+
+## 4. Electrical characteristics
+
+The datasheet's figures come from the following runs, each made by `make datasheet` into its own
+folder under build/datasheet.
+
+<!-- table runs begin -->
+| Run | Time (s) |
+|---|---|
+| `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` | 476 |
+| `signoff sim benches/datasheet.toml sparams noise --corner tt --samples 10 -j 2 --out build/datasheet/mismatch` | 57 |
+| `signoff sim benches/datasheet.toml p1db_long --corner tt,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet/p1db_long` | 608 |
+| `signoff sim benches/datasheet.toml sparams_iref --corner ss_hot_iref160,ss_hot_iref240 --samples 0 -j 2 --out build/datasheet/iref` | 9 |
+| `signoff sim signoff/lna.toml budget --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/budget --schematic` | 2 |
+| `signoff run signoff/lna_core.toml -j 2` | 34 |
+<!-- table runs end -->
+
+The following table gives every row of the sign-off configuration with its limit and its figure
+at each sign-off corner. The rows are the specification's and the project's own, and a row that
+names fewer corners is stated there only. The mismatch rows give the range over their samples.
+
+<!-- table electrical begin -->
+| Row | Figure | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| s21 | S21, lowest over 5.15 to 5.35 GHz | sparams | at least 12 dB | 15.24 | 14.72 | 13.92 | 15.95 |
+| nf | Noise figure, highest over 5.15 to 5.35 GHz (50 ohm source at 290 K) | noise | at most 4 dB | 2.06 | 1.74 | 2.56 | 1.60 |
+| s11 | S11, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -10.08 | -9.71 | -9.51 | -10.35 |
+| s12 | S12, highest over 5.15 to 5.35 GHz | sparams | at most -30 dB | -38.32 | -40.48 | -37.89 | -39.49 |
+| k | Rollett stability factor K, lowest from 0.1 to 20 GHz | sparams | at least 1 | 5.18 | 5.42 | 5.90 | 4.65 |
+| ip1db | Input 1 dB compression at 5.25 GHz | p1db | at least -22 dBm | > -18 (bound) | > -18 (bound) | > -18 (bound) | > -18 (bound) |
+| power | Supply power, idle, from a transient, reference branch included | function | at most 9.6 mW | 6.80 |  |  |  |
+| nf_typical | Noise figure at typical, highest over the band (stretch) | noise | at most 3 dB (stretch) | 2.06 |  |  |  |
+| iip3 | IIP3 from the behavioural model, tones at 5.25 and 5.27 GHz (stretch) | model | at least -10 dBm (stretch) | not built |  |  |  |
+| model_s21 | Model S21 at 5.25 GHz against the transistors, absolute difference | model | at most 0.5 dB | not built |  |  |  |
+| function_typical | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, typical corner | function | at least 12 dB | 15.36 |  |  |  |
+| function | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, every corner | function | at least 12 dB | 15.36 | 14.93 | 14.13 | 16.01 |
+| s21_mismatch | S21 over the band, 10 fixed-seed mismatch samples at typical | sparams | at least 12 dB | 15.03 to 15.40 (10 samples) |  |  |  |
+| nf_mismatch | Noise figure over the band, 10 fixed-seed mismatch samples at typical | noise | at most 4 dB | 2.03 to 2.08 (10 samples) |  |  |  |
+| s22 | S22, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -12.91 | -9.24 | -9.58 | -9.30 |
+| noise_match | NF with a 50 ohm source above the least NF over source impedance at 5.25 GHz | sourcepull | at most 0.2 dB | 0.03 | 0.03 | 0.04 | 0.02 |
+| mu_min | Edwards-Sinsky stability factor mu, lowest from 0.1 to 40 GHz | sparams | at least 1 | 1.00003 | 1.00004 | 1.00004 | 1.00002 |
+
+Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (sparams, noise, p1db, function, sourcepull at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
+
+Mismatch rows: `signoff sim benches/datasheet.toml sparams noise --corner tt --samples 10 -j 2 --out build/datasheet/mismatch` (sparams, noise at tt), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
+<!-- table electrical end -->
+
+The sign-off p1db bench steps the input only up to -18 dBm, so where its gain has not fallen by
+1 dB it gives that level as a bound. Section 7 gives the compression point from the longer sweep.
+
+The S-parameters over 4.5 to 6 GHz at each corner are plotted below from the Touchstone files of
+the same run. The band is shaded.
+
+![S21 at each corner](datasheet_s21.png)
+
+![S11 at each corner](datasheet_s11.png)
+
+![S22 at each corner](datasheet_s22.png)
+
+The noise figure over the band at each corner comes from the noise bench's input-referred
+density, referred to 290 K.
+
+![NF at each corner](datasheet_nf.png)
+
+## 5. Noise budget
+
+The following table shares F - 1 at 5.25 GHz among the amplifier's blocks, as `make budget`
+prints them, beside the total that .noise measures. The budget names devices by their schematic
+instance, so it runs on the schematic core. Its noise figure therefore lies above the extracted
+core's of section 4, by the shift that the design notes give (note 13).
+
+<!-- table budget begin -->
+| Share of F - 1 at 5.25 GHz | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Lg, series resistance | 0.0931 | 0.0724 | 0.1111 | 0.0724 |
+| Lg, substrate at rfin | 0.0332 | 0.0258 | 0.0396 | 0.0258 |
+| Lg, substrate at the gate side | 0.1296 | 0.1007 | 0.1546 | 0.1007 |
+| line from Lg to the core | 0.0014 | 0.0011 | 0.0016 | 0.0011 |
+| gate resistance estimate | 0.0069 | 0.0054 | 0.0083 | 0.0054 |
+| M1, input device | 0.2575 | 0.2207 | 0.3669 | 0.1850 |
+| M2, cascode | 0.0902 | 0.0802 | 0.1491 | 0.0570 |
+| cascode gate bypass | 0.0010 | 0.0008 | 0.0013 | 0.0008 |
+| load tank, tap and lines | 0.0308 | 0.0266 | 0.0463 | 0.0210 |
+| bias network | 0.0120 | 0.0087 | 0.0131 | 0.0103 |
+| Ls, bond wire, capacitors, Rd | 0.0247 | 0.0189 | 0.0302 | 0.0189 |
+| sum of the groups | 0.6803 | 0.5610 | 0.9220 | 0.4982 |
+| total from .noise | 0.6803 | 0.5610 | 0.9220 | 0.4982 |
+| NF at 5.25 GHz (dB) | 2.25 | 1.93 | 2.84 | 1.76 |
+
+Run: `signoff sim signoff/lna.toml budget --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/budget --schematic` (budget at tt, ss_cold, ss_hot, ff_cold), schematic core, 116 transistor fingers on the kit's RF device model (rfmode=1).
+<!-- table budget end -->
+
+## 6. Coils
+
+Each coil is a lumped Pi model outside the drawn core, with its series resistance and its
+substrate network from quadratic fits in L. The following table gives the coils used, with Q at
+5.25 GHz with one end grounded.
+
+<!-- table coils begin -->
+| Coil | L (nH) | Series resistance (ohm) | Q at 5.25 GHz, one end grounded |
+|---|---|---|---|
+| coil_lg | 2.69 | 4.05 | 6.0 |
+| coil_ls | 0.41 | 1.91 | 6.7 |
+| coil_ld | 2.10 | 3.51 | 8.6 |
+
+Computed by lna/coils.py (PiCoil) from the Pi model's quadratic fits in L.
+<!-- table coils end -->
+
+## 7. Linearity
+
+### 7.1 Compression
+
+The longer sweep (benches/p1db_long.sp) steps the input from -30 to -6 dBm in 1 dB steps at
+5.25 GHz in one transient, holds each level for 6 ns, and reads the gain over the last 21
+carrier cycles of each level. The input P1dB is the level where the gain has fallen 1 dB below
+its value at -30 dBm, interpolated between levels. The following table gives it at typical and
+at the two cold corners.
+
+<!-- table p1db begin -->
+| Corner | Gain at -30 dBm (dB) | Input P1dB (dBm) | Output P1dB (dBm) | Compression at -6 dBm (dB) | Limit |
+|---|---|---|---|---|---|
+| tt | 15.36 | -16.13 | -1.77 | 6.68 | at least -22 dBm |
+| ss_cold | 14.93 | -15.44 | -1.51 | 6.91 | at least -22 dBm |
+| ff_cold | 16.01 | -17.05 | -2.04 | 6.85 | at least -22 dBm |
+
+Run: `signoff sim benches/datasheet.toml p1db_long --corner tt,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet/p1db_long` (p1db_long at tt, ss_cold, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
+<!-- table p1db end -->
+
+The output power and the gain against the input power are plotted below from the same runs.
+
+![Compression at 5.25 GHz](datasheet_p1db.png)
+
+### 7.2 Third-order intercept
+
+IIP3 is a stretch goal of the specification, judged on the behavioural model with tones at 5.25
+and 5.27 GHz. The following table will hold the model's IIP3 beside a two-tone run of the
+transistors (build/iip3/iip3.txt, written by `make iip3`).
+
+<!-- table iip3 begin -->
+| Corner | IIP3, model (dBm) | IIP3, transistor two-tone (dBm) |
+|---|---|---|
+| tt | not run | not run |
+| ss_cold | not run | not run |
+| ss_hot | not run | not run |
+| ff_cold | not run | not run |
+
+No build/iip3/iip3.txt was found (make iip3 is not built yet).
+<!-- table iip3 end -->
+
+## 8. Stability
+
+The following table gives Rollett's K, lowest from 0.1 to 20 GHz, and the Edwards-Sinsky mu,
+lowest from 0.1 to 40 GHz, at each corner. mu sits just above 1 at 0.1 GHz, where C1 blocks the
+output and port 2 sees only C2 and the 50 fF load, so that abs S22 tends to 1.
+
+<!-- table stability begin -->
+| Corner | K min, 0.1 to 20 GHz | at (GHz) | mu min, 0.1 to 40 GHz | at (GHz) | peak abs S22 (dB) |
+|---|---|---|---|---|---|
+| tt | 5.18 | 0.67 | 1.00003 | 0.10 | -0.0003 |
+| ss_cold | 5.42 | 0.60 | 1.00004 | 0.10 | -0.0003 |
+| ss_hot | 5.90 | 0.62 | 1.00004 | 0.10 | -0.0003 |
+| ff_cold | 4.65 | 0.73 | 1.00002 | 0.10 | -0.0002 |
+
+Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (sparams at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
+<!-- table stability end -->
+
+## 9. Power-down and wake-up
+
+The power-down is not built yet. This section will give the supply current with pd high
+(pd_current_ua) and the wake-up time from pd low (wake_ns) from a powerdown bench, with a plot of
+the wake-up. The following table holds their places.
+
+<!-- table powerdown begin -->
+| Figure | Meaning | Value |
+|---|---|---|
+| pd_current_ua | supply current with pd high (uA) | not built |
+| wake_ns | time from pd low to the gain settled (ns) | not built |
+<!-- table powerdown end -->
+
+## 10. Reference current tolerance
+
+The core current is the reference current times the mirror's finger ratio, so the gain follows
+the reference. The following table gives the S-parameters at ss_hot, the worst corner for S21,
+with the bench reference at 160, 200 and 240 uA. The two outer runs use benches/sparams_iref.sp,
+which sets the reference from the corner parameter iref_bench of the datasheet configuration.
+
+<!-- table iref begin -->
+| Corner | Reference (uA) | S21 min (dB) | S21 at 5.25 GHz (dB) | S11 max (dB) | S22 max (dB) | K min |
+|---|---|---|---|---|---|---|
+| ss_hot_iref160 | 160 | 13.44 | 13.86 | -9.27 | -9.38 | 6.29 |
+| ss_hot | 200 | 13.92 | 14.33 | -9.51 | -9.58 | 5.90 |
+| ss_hot_iref240 | 240 | 14.14 | 14.56 | -9.58 | -9.80 | 5.64 |
+
+Run: `signoff sim benches/datasheet.toml sparams_iref --corner ss_hot_iref160,ss_hot_iref240 --samples 0 -j 2 --out build/datasheet/iref` (sparams_iref at ss_hot_iref160, ss_hot_iref240), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
+
+The 200 uA row is the sparams bench at ss_hot from `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners`.
+<!-- table iref end -->
+
+![S21 at ss_hot against the reference current](datasheet_iref.png)
+
+## 11. Layout
+
+The core (lna_core) is drawn by layout/lna_core.py with the kit's PCells. The three decoupling
+capacitors form the top row. Cin, the transistor rows with the substrate tap above them, Cg2 with
+its damping resistor, and Cb form the bottom row. The following table gives the core's sign-off
+results.
+
+<!-- table layout begin -->
+| Item | Result |
+|---|---|
+| Area, bounding box | 29756 um2 |
+| DRC (kit deck) | pass: no violation |
+| LVS | pass: 15 devices and 8 ports match |
+| Extracted wiring | 333 fF |
+| S21 row on the extracted core | pass: 13.918 dB (at least 12) at ss_hot; 4 values from 13.918 to 15.947 |
+| Verdict | PASS |
+
+From build/signoff/lna_core/report.json of `signoff run signoff/lna_core.toml -j 2` (signoff 1.6c).
+<!-- table layout end -->
+
+![layout of lna_core](lna_core_layout.png)
+
+## 12. Behavioural model
+
+A Verilog-A model of the amplifier (model/lna.va) is not built yet. It will hold the input
+impedance, the transconductance, white noise sources and a cubic term, with parameters taken
+from the runs at the same corner, and a command bench "model" will print its S21 error against
+the transistors at 5.25 GHz (model.s21_err_db, at most 0.5 dB) and its IIP3 (model.iip3_dbm).
+The following table gives both at each corner once a model run exists.
+
+<!-- table model begin -->
+| Corner | S21 error at 5.25 GHz (dB) | IIP3, model (dBm) |
+|---|---|---|
+| tt | not built | not built |
+| ss_cold | not built | not built |
+| ss_hot | not built | not built |
+| ff_cold | not built | not built |
+
+The configuration has no model bench yet.
+<!-- table model end -->
+
+## 13. Open items
+
+The following table lists the items that stand open in signoff/pending, with their reasons.
+
+<!-- table pending begin -->
+| Item | Reason |
+|---|---|
+| `lna:spec:model_s21` | the Verilog-A model (model/lna.va) and its command bench "model" are not built yet, so model_s21 and the stretch row iip3 have no figure |
+| `model` | Verilog-A model of input impedance, transconductance, cubic term and white noise, its fit from block runs at each corner, make model and make iip3: not built yet |
+| `model_fault` | the planted circuit fault that must move a figure of the model: not built yet, it comes with the model |
+| `kit_rules` | tool: the kit's KLayout deck, which signoff's drc runs, reports no spacing between two lines that are both wide (two MIM bottom plates 0.4 um apart pass) and passes LU.b when any part of a device's N+ active lies within 20 um of a tie; layout/rules.py measures both rules on build/gds/lna_core.gds in .ci/run and fails CI on a miss |
+| `datasheet` | doc/datasheet.md with its plots and make datasheet: not built yet |
+| `power_down` | the power-down with a defined wake-up that the specification announces: not built yet, no rows are locked for it |
+| `lna:faults:ld_on_vdd` | a listed miss: with the drain coil's supply end on vcore, S21 on the extracted core falls to 12.02 dB at ss_hot (13.92 dB without the fault), 0.02 dB above the row, so no row fails; on the schematic the same patch failed S21 at three corners. The planted fault coils_swapped stands beside it |
+
+Read from signoff/pending.
+<!-- table pending end -->
