@@ -119,8 +119,8 @@ plan's revision 2 (F9 to F13).
      - critical
      - M1 and M2 on rfmode=1, written per finger; the amplifier re-sized and trimmed on the
        extracted core.
-     - design notes 6, 7 and 13; every row at every corner: S21 13.92 dB at ss_hot, the worst
-       corner, NF 2.56 dB.
+     - design notes 6, 7 and 13; every row at every corner: S21 14.08 dB at ss_hot, the worst
+       corner, NF 2.55 dB (with the power-down drawn).
    * - F2
      - No gate resistance was modelled: 2 to 10 ohm at M1's gate cost 0.09 to 0.47 dB.
      - major
@@ -147,13 +147,13 @@ plan's revision 2 (F9 to F13).
        level.
      - minor
      - The p1db bench prints M1's and M2's largest Vds and the drain's peak.
-     - design note 11 (ff_cold and ss_cold). The longer sweep for the datasheet is not built
-       yet.
+     - design note 11 (ff_cold and ss_cold); the datasheet's longer sweep to -6 dBm
+       (``make datasheet``, outside CI) gives the input P1dB at tt, ss_cold and ff_cold.
    * - F6
      - The drain tank had almost no margin for the layout's capacitance.
      - major
      - A compact core with the tap and the input coils trimmed on the extracted netlist.
-     - design note 13 (the shift at tt and ss_hot); S22 -9.24 dB and S21 13.92 dB at their
+     - design note 13 (the shift at tt and ss_hot); S22 -9.35 dB and S21 14.08 dB at their
        worst corners.
    * - F7
      - g and mid carried no wire estimate, and Cin's bottom plate sat on g uncounted.
@@ -163,10 +163,10 @@ plan's revision 2 (F9 to F13).
    * - F8
      - S21 at ss_hot had no room for IREF at -20 % or coil resistance at +20 %.
      - major
-     - The margin of F1: 13.92 dB at ss_hot on the extracted core.
-     - tuning sweep at ss_hot, extracted: IREF at -20 % gives 13.44 dB (+20 %: 14.14 dB), the
-       coils' series resistance at +20 % gives 13.44 dB. The datasheet's statement of the
-       reference's tolerance is not written yet.
+     - The margin of F1: 14.08 dB at ss_hot on the extracted core.
+     - the datasheet's section on the reference current's tolerance (``make datasheet``, S21 at
+       ss_hot with the reference at 160 and 240 uA, extracted); before the power-down, a tuning
+       sweep gave 13.44 dB with the coils' series resistance at +20 %.
    * - F9
      - A PMOS-mirror reference keeps drawing 200 uA in power-down.
      - major
@@ -195,5 +195,6 @@ plan's revision 2 (F9 to F13).
    * - F13
      - 5 mA cannot close the S21 budget on the RF model.
      - major
-     - The core carries 5.5 mA (mirror ratio 34); supply power 6.80 mW at tt.
+     - The core carries 6.0 mA (mirror ratio 34); supply power 7.68 mW at tt with the
+       reference's branch.
      - function bench: power_mw at tt (row power, at most 9.6 mW).

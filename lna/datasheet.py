@@ -39,6 +39,7 @@ OUT = "build/datasheet"
 # seconds each run took, kept for a redraw without runs
 TIMES = "times.json"
 DOC = "doc/datasheet.md"
+README = "README.md"
 PLOTS = "doc"
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -426,10 +427,12 @@ def bound_text(spec):
     return f"at most {spec['max']:g}{unit}"
 
 
+# places of the rows whose figures are small or whole
+PLACES = {"mu_min": 5, "model_s21": 4, "pd_current": 3, "wake": 0}
+
+
 def number(value, row=""):
-    if row.startswith("mu"):
-        return f"{value:.5f}"
-    return f"{value:.2f}"
+    return f"{value:.{PLACES.get(row, 2)}f}"
 
 
 def electrical_table(run, mismatch, limits, benches_available):
@@ -613,16 +616,22 @@ def layout_text(report, command):
 
 
 def model_text(run, benches_available):
+    header = ["Corner", "S21, transistors (dB)", "S21, model (dB)", "S21 error at 5.25 GHz (dB)",
+              "S21 error over the band (dB)", "NF, model (dB)", "IIP3, model (dBm)"]
     if "model" not in benches_available:
-        rows = [[corner, "not built", "not built"] for corner in CORNERS]
-        note = "The configuration has no model bench yet."
-    else:
-        values = run.values()
-        error = corner_figures(values, "model_s21", CORNERS)
-        iip3 = corner_figures(values, "iip3", CORNERS)
-        rows = [[corner, f"{error[corner]:.2f}", f"{iip3[corner]:.2f}"] for corner in CORNERS]
-        note = run_line(run, ["model"], CORNERS)
-    return markdown(["Corner", "S21 error at 5.25 GHz (dB)", "IIP3, model (dBm)"], rows) + "\n\n" + note
+        rows = [[corner] + ["not built"] * (len(header) - 1) for corner in CORNERS]
+        return markdown(header, rows) + "\n\nThe configuration has no model bench yet."
+    values = run.values()
+    error = corner_figures(values, "model_s21", CORNERS)
+    rows = []
+    for corner in CORNERS:
+        figures = read_printed(run.bench_dir("model", corner) / "command.log")
+        if abs(figures["s21_err_db"] - error[corner]) > 1e-6:
+            raise MeasurementError(f"model at {corner}: S21 error in command.log and values.csv differ")
+        rows.append([corner, f"{figures['s21_extracted_db']:.2f}", f"{figures['s21_db']:.2f}",
+                     f"{figures['s21_err_db']:.4f}", f"{figures['s21_band_err_db']:.3f}",
+                     f"{figures['nf_db']:.2f}", f"{figures['iip3_dbm']:.2f}"])
+    return markdown(header, rows) + "\n\n" + run_line(run, ["model"], CORNERS)
 
 
 def powerdown_text(run, hot):
@@ -689,15 +698,15 @@ def runs_text(all_runs, core_command):
 
 # ---- document ----------------------------------------------------------------
 
-def fill(text, tables):
+def fill(text, tables, where=DOC):
     """Replaces each marked table of text; a marker missing or out of order fails."""
     for name, body in tables.items():
         begin = MARKER.format(name=name, edge="begin")
         end = MARKER.format(name=name, edge="end")
         if text.count(begin) != 1 or text.count(end) != 1:
-            raise MeasurementError(f"{DOC}: table {name} needs one begin and one end marker")
+            raise MeasurementError(f"{where}: table {name} needs one begin and one end marker")
         if text.index(end) < text.index(begin):
-            raise MeasurementError(f"{DOC}: table {name}'s end marker comes first")
+            raise MeasurementError(f"{where}: table {name}'s end marker comes first")
         head, rest = text.split(begin)
         _, tail = rest.split(end)
         text = f"{head}{begin}\n{body}\n{end}{tail}"
@@ -768,6 +777,8 @@ def build(run_benches=True):
     path = ROOT / DOC
     text = fill(path.read_text(), tables)
     path.write_text(text)
+    readme = ROOT / README
+    readme.write_text(fill(readme.read_text(), {"results": tables["electrical"]}, README))
     return plan
 
 
@@ -782,7 +793,8 @@ def main(argv=None):
     except (MeasurementError, OSError, KeyError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"datasheet written in {time.monotonic() - start:.0f} s: {DOC} and {PLOTS}/datasheet_*.png")
+    print(f"datasheet written in {time.monotonic() - start:.0f} s: {DOC}, {PLOTS}/datasheet_*.png and "
+          f"the results table of {README}")
     return 0
 
 

@@ -8,8 +8,8 @@
 .subckt lna_core in src drain out vdd vddc iref pd vss
 
 * ---- input stage ------------------------------------------------------------
-* minimum L for fT; 68 fingers of 2.4 um carry 5.5 mA, so that gm / (Cgs + Cex)
-* gives the gain on the RF model (gm 47 mS); Mb is two of the same fingers
+* minimum L for fT; 68 fingers of 2.4 um carry 6.0 mA, so that gm / (Cgs + Cex)
+* gives the gain on the RF model; Mb is two of the same fingers
 xm1   mid   g     src   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 m=68 rfmode=1
 
 * cascode, gate on vddc; 48 fingers keep the drain's capacitance low and still
@@ -37,8 +37,8 @@ xc1   drain out   cap_cmim w=13.49u l=13.49u
 xc2   out   vss   cap_cmim w=14.32u l=14.32u
 
 * ---- bias ---------------------------------------------------------------------
-* replica, 2 of M1's 68 fingers; 200 uA sets 5.5 mA at tt, somewhat below
-* 34 x 200 uA (function bench)
+* replica, 2 of M1's 68 fingers; 200 uA sets 6.0 mA at tt, below 34 x 200 uA
+* (powerdown bench's operating point, extracted)
 xmb   iref  iref  mbs   vss  sg13_lv_nmos w=4.8u l=0.13u ng=2
 
 * 16 kohm: noise share 0.01 of F - 1; settles with Cin in 270 ns
@@ -54,8 +54,8 @@ xmpi  pdb   pd    vdd   vdd  sg13_lv_pmos w=1u l=0.13u
 xmni  pdb   pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * in Mb's source, where its gate sees the whole supply at every corner; 10 um
-* drops about 2 mV of the replica's Vgs at 200 uA, less than the 7 mV that Ls
-* and its line put under M1's source, and adds no capacitance at an RF node
+* drops 12 mV at 200 uA, about what Ls and its line put under M1's source, so
+* the replica sees M1's Vgs; it adds no capacitance at an RF node
 xmsb  mbs   pdb   vss   vss  sg13_lv_nmos w=10u l=0.13u ng=2
 
 * holds g low while off; the smallest switch, since its drain sits on the
@@ -65,7 +65,7 @@ xmsg  g     pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 * ---- supply -------------------------------------------------------------------
 * damping in series with the bond wire, about 5 ohm against sqrt(1 nH / 22 pF)
 * of 6.7 ohm: the wire's resonance with Cdec peaks at 10 ohm near 1 GHz, vddc
-* stays an AC ground at 5.25 GHz (0.27 ohm) and drops 27 mV
+* stays an AC ground at 5.25 GHz (0.27 ohm) and drops 30 mV
 xrd   vdd   vddc  vss   rppd w=40u l=0.5u b=0
 
 * vddc decap, three plates of 7.35 pF

@@ -27,51 +27,85 @@ mixer's 50 fF beside it.
                                                                          Rb      VSS
                                                                           |
                                IREF 200 uA --> Mb (2 of M1's fingers, diode), Cb
+                                                 |
+                                                Msb (open while pd is high) -- VSS
+
+ PD --> inverter --> Msb's gate;  PD --> Msg, which holds M1's gate at VSS while pd is high
 ```
 
 The table gives each row of the specification, and the project's own rows, at the four
-sign-off corners. Every figure comes from `signoff run signoff/lna.toml` on the extracted core
-(KLayout layout, Magic extraction with capacitance), with M1 and M2 on the kit's RF device model
-(rfmode=1) one instance a finger, as the extraction gives them. The coils, the bond wire and the
-lines from the core's edge to the coils are lumped models outside the core. Corners are tt
-(1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with
-resistors and capacitors at wcs for ss and bcs for ff.
+sign-off corners. It is written by `make datasheet` from its run of the sign-off configuration's
+benches (named under the table) on the extracted core (KLayout layout, Magic extraction with
+capacitance), with M1 and M2 on the kit's RF device model (rfmode=1) one instance a finger, as
+the extraction gives them. The coils, the bond wire and the lines from the core's edge to the
+coils are lumped models outside the core. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C),
+ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -40 C), with resistors and capacitors at wcs for ss
+and bcs for ff. The datasheet (doc/datasheet.md) gives the rest: the noise budget, the coils,
+the compression point from a longer sweep, IIP3, stability, the power-down, the reference
+current's tolerance, the layout and the model.
 
-| Row | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|---|
-| S21, band minimum | sparams | >= 12 dB | 15.24 | 14.72 | 13.92 | 15.95 |
-| NF, band maximum | noise | <= 4 dB | 2.06 | 1.74 | 2.56 | 1.61 |
-| S11, band maximum | sparams | <= -8 dB | -10.08 | -9.71 | -9.51 | -10.35 |
-| S12, band maximum | sparams | <= -30 dB | -38.32 | -40.48 | -37.89 | -39.49 |
-| K, 0.1 to 20 GHz minimum | sparams | > 1 | 5.18 | 5.42 | 5.90 | 4.66 |
-| Input P1dB | p1db | >= -22 dBm | > -18 | > -18 | > -18 | > -18 |
-| Supply power | function | <= 9.6 mW | 6.80 | | | |
-| Gain after power-up, -30 dBm | function | >= 12 dB | 15.36 | 14.93 | 14.13 | 16.01 |
-| S22, band maximum (project row) | sparams | <= -8 dB | -12.91 | -9.24 | -9.58 | -9.30 |
-| mu, 0.1 to 40 GHz minimum (project row) | sparams | >= 1 | 1.00003 | 1.00004 | 1.00004 | 1.00002 |
-| NF at 50 ohm above NFmin, 5.25 GHz (project row) | sourcepull | <= 0.2 dB | 0.027 | 0.034 | 0.038 | 0.024 |
-| NF at tt (stretch) | noise | <= 3 dB | 2.06 | | | |
-| IIP3 (stretch, model) | model | >= -10 dBm | not built | | | |
-| Model S21 error | model | <= 0.5 dB | not built | | | |
+<!-- table results begin -->
+| Row | Figure | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| s21 | S21, lowest over 5.15 to 5.35 GHz | sparams | at least 12 dB | 15.49 | 14.86 | 14.08 | 16.21 |
+| nf | Noise figure, highest over 5.15 to 5.35 GHz (50 ohm source at 290 K) | noise | at most 4 dB | 2.02 | 1.73 | 2.55 | 1.57 |
+| s11 | S11, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -10.25 | -9.75 | -9.55 | -10.55 |
+| s12 | S12, highest over 5.15 to 5.35 GHz | sparams | at most -30 dB | -38.33 | -40.32 | -37.79 | -39.47 |
+| k | Rollett stability factor K, lowest from 0.1 to 20 GHz | sparams | at least 1 | 5.02 | 5.26 | 5.72 | 4.52 |
+| ip1db | Input 1 dB compression at 5.25 GHz | p1db | at least -22 dBm | > -18 (bound) | > -18 (bound) | > -18 (bound) | > -18 (bound) |
+| power | Supply power, idle, from a transient, reference branch included | function | at most 9.6 mW | 7.68 |  |  |  |
+| nf_typical | Noise figure at typical, highest over the band (stretch) | noise | at most 3 dB (stretch) | 2.02 |  |  |  |
+| iip3 | IIP3 from the behavioural model, tones at 5.25 and 5.27 GHz (stretch) | model | at least -10 dBm (stretch) | -0.50 | -2.79 | -2.96 | -0.42 |
+| model_s21 | Model S21 at 5.25 GHz against the transistors, absolute difference | model | at most 0.5 dB | 0.0018 | 0.0015 | 0.0017 | 0.0014 |
+| function_typical | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, typical corner | function | at least 12 dB | 15.61 |  |  |  |
+| function | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, every corner | function | at least 12 dB | 15.61 | 15.06 | 14.29 | 16.27 |
+| s21_mismatch | S21 over the band, 10 fixed-seed mismatch samples at typical | sparams | at least 12 dB | 15.27 to 15.63 (10 samples) |  |  |  |
+| nf_mismatch | Noise figure over the band, 10 fixed-seed mismatch samples at typical | noise | at most 4 dB | 2.01 to 2.05 (10 samples) |  |  |  |
+| s22 | S22, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -13.00 | -9.35 | -9.72 | -9.35 |
+| noise_match | NF with a 50 ohm source above the least NF over source impedance at 5.25 GHz | sourcepull | at most 0.2 dB | 0.03 | 0.04 | 0.04 | 0.03 |
+| mu_min | Edwards-Sinsky stability factor mu, lowest from 0.1 to 40 GHz | sparams | at least 1 | 1.00003 | 1.00004 | 1.00004 | 1.00002 |
+| pd_current | Supply current with pd high, VDD pin and reference branch, from a transient once settled | powerdown | at most 1 uA | 0.016 |  |  |  |
+| wake | Wake-up from pd falling until the core current stays within the change worth 0.5 dB of gain | powerdown | at most 1000 ns | 151 | 166 | 157 | 126 |
+| wake_gain | Tone gain while on less the tone gain at the wake-up time | powerdown | at most 0.5 dB | 0.42 | 0.47 | 0.49 | 0.41 |
+| model_gain | S21 of the behavioural model at 5.25 GHz, its parameters fitted to the extracted core at the same corner | model | at least 12 dB | 15.76 | 15.27 | 14.49 | 16.36 |
+
+Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (sparams, noise, p1db, function, sourcepull, powerdown, model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
+
+Mismatch rows: `signoff sim benches/datasheet.toml sparams noise --corner tt --samples 10 -j 2 --out build/datasheet/mismatch` (sparams, noise at tt), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
+<!-- table results end -->
 
 ## 1. Description
 
-The input device M1 is 68 fingers of 2.4 um at 0.13 um and carries 5.5 mA, set by the replica
-Mb (two of the same fingers) from the 200 uA reference; the supply draws 5.67 mA in all at tt.
-Lg and Ls with M1's Cgs and Cex resonate at 5.25 GHz, and Re Zin = gm Ls / (Cgs + Cex) is 50 ohm.
-The cascode M2 has its gate on the decoupled vddc, with a bypass damped by its series rppd at the
-gate strap, so that the strap's inductance cannot make the output resistance negative (mu stays
-above 1 up to 40 GHz, also with 1 nH of strap in a copy of the netlist, design note 10). The drain tank Ld with
-the tapped pair C1 (275 fF) and C2 (310 fF) matches Ld's parallel resistance to the 50 ohm port.
-The supply reaches vddc through the bond wire and the damping resistor Rd, which holds the
+The input device M1 is 68 fingers of 2.4 um at 0.13 um and carries 6.0 mA at tt, set by the
+replica Mb (two of the same fingers) from the 200 uA reference. The supply draws 6.40 mA in all
+at tt, the reference's own branch included (function bench, extracted). Lg and Ls with M1's Cgs
+and Cex resonate at 5.25 GHz, and Re Zin = gm Ls / (Cgs + Cex) is 50 ohm. The cascode M2 has its
+gate on the decoupled vddc, with a bypass damped by its series rppd at the gate strap, so that
+the strap's inductance cannot make the output resistance negative (mu stays above 1 up to
+40 GHz, also with 1 nH of strap in a copy of the netlist, design note 10). The drain tank Ld
+with the tapped pair C1 (275 fF) and C2 (310 fF) matches Ld's parallel resistance to the 50 ohm
+port. The supply reaches vddc through the bond wire and the damping resistor Rd, which holds the
 bond wire's resonance with the 22 pF of Cdec near a Q of 1.
 
+A high level on pd powers the amplifier down. An inverter and two switches in the core open the
+reference path in Mb's source and hold M1's gate at vss; M2's gate stays on vddc, so no current
+flows. The benches feed iref from a kit PMOS mirror, as the chip's bias block would, which pd
+switches off too. With pd high the supply draws 0.016 uA at tt and 0.37 uA at fast and hot at
+1.32 V, and the amplifier wakes up within 126 to 166 ns at the four corners (powerdown bench,
+extracted; datasheet, section 9).
+
 The p1db bench steps the input from -30 to -18 dBm, and the gain never fell by 1 dB at any corner
-(at -18 dBm it is 0.52 dB down at tt), so that row is met only as the bound -18 dBm. Ten
-fixed-seed mismatch samples at tt give S21 from 15.03 to 15.40 dB and NF from 2.03 to 2.08 dB.
-Thirty samples and the crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V,
-passives against transistors both ways) are in the review record (doc/review.md); every row is
-met there too.
+(at -18 dBm it is 0.58 dB down at tt), so that row is met only as the bound -18 dBm. A longer
+sweep to -6 dBm, outside CI, puts the input P1dB at -15.7 to -17.4 dBm (datasheet, section 7).
+Ten fixed-seed mismatch samples at tt give S21 from 15.27 to 15.63 dB and NF from 2.01 to
+2.05 dB. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, passives
+against transistors both ways) and thirty mismatch samples are in the review record
+(doc/review.md).
+
+A Verilog-A model (model/lna.va) is fitted at each corner to the extracted amplifier by the
+model bench; its S21 at 5.25 GHz agrees with the transistors within 0.002 dB, by construction
+of the fit, and within 0.03 dB over the band. No logic is synthesised in this IP, so it has no
+logic bench, no flow run and no logic fault.
 
 ## 2. Pins
 
@@ -84,28 +118,29 @@ The following table lists the IP's pins (subcircuit lna in netlist/lna.sp).
 | vdd | supply | 1.08 to 1.32 V, through the 1 nH bond wire |
 | vss | ground | ground and substrate |
 | iref | input | 200 uA reference current into the replica Mb |
+| pd | input | power-down, active high, CMOS levels from vdd |
 
-The drawn core lna_core has the ports in, src, drain, out, vdd, vddc, iref and vss. Lg connects
-in, Ls connects src, and Ld connects drain and vddc.
+The drawn core lna_core has the ports in, src, drain, out, vdd, vddc, iref, pd and vss. Lg
+connects in, Ls connects src, and Ld connects drain and vddc.
 
 ## 3. Layout
 
 The core (lna_core, 221.6 x 134.3 um) is drawn by layout/lna_core.py with the kit's PCells. It
 passes the kit's DRC with no error and matches its schematic in LVS (`signoff run
-signoff/lna_core.toml`, which also holds the S21 row on the extracted core: 13.92 dB at ss_hot,
+signoff/lna_core.toml`, which also holds the S21 row on the extracted core: 14.08 dB at ss_hot,
 the worst corner). layout/rules.py measures two kit rules that the kit's deck misses, LU.b and
 the wide-metal spacings, and finds no violation. The three Cdec plates form the top row; Cin, the
-transistor rows with the tap above them, Cg2 with its damping resistor, and Cb form the bottom
-row.
+transistor rows with the tap above them, the power-down switches and inverter, Cg2 with its
+damping resistor, and Cb form the bottom row.
 
 ![layout of lna_core](doc/lna_core_layout.png)
 
 ## 4. Use
 
 The project needs the sign-off tool `signoff` (installed on the design machines), ngspice 45
-with the kit's OSDI models, KLayout with its Python module, Magic and netgen, and the IHP SG13G2
-kit under `$PDK_ROOT`. Set-up is two commands, the first of which installs the Python packages
-of requirements.txt; the main job and the tests follow.
+with the kit's OSDI models, OpenVAF, KLayout with its Python module, Magic and netgen, and the
+IHP SG13G2 kit under `$PDK_ROOT`. Set-up is two commands, the first of which installs the Python
+packages of requirements.txt; the main job and the tests follow.
 
 ```
 make setup        # Python packages
@@ -116,7 +151,10 @@ make test         # the known-answer tests of the measurement code (pytest)
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that
 everything that failed stands in signoff/pending. The drawn core signs off (`SIGNOFF PASS`); the
-whole amplifier reads `SIGNOFF OPEN`, because the model rows and one listed fault are open.
+whole amplifier reads `SIGNOFF OPEN`, because the planted fault ld_on_vdd no longer moves a row
+on the extracted core and stands as a listed miss. `signoff run signoff/lna.toml --release`
+reads `SIGNOFF FAIL` for the same reason, since a release admits no open item: the fault is the
+one thing that stands in its way.
 
 Single benches at one corner, at its own supply and temperature unless VDD (V) or TEMP (C) is
 given. Each run lands in build/BENCH/CORNER[_VDDV][_TEMPC]:
@@ -129,6 +167,10 @@ make sourcepull CORNER=tt                     # noise parameters: NFmin, Rn, Zop
 make p1db CORNER=ff_cold                      # compression and device stress at -18 dBm
 make function CORNER=ss_cold                  # power-up, idle power, gain of a -30 dBm tone
 make supply CORNER=tt                         # Z(vddc) with the bond wire
+make powerdown CORNER=tt                      # supply current with pd high, wake-up time
+make model CORNER=ss_hot                      # the model's fitted parameters, S21 error, IIP3
+make iip3                                     # the model's IIP3 beside a transistor two-tone, tt
+make datasheet                                # doc/datasheet.md's tables and plots, README's table
 make coils                                    # netlist/coils.sp from lna/coils.py
 make pex                                      # build/extracted/lna_core.spice
 ```
@@ -140,17 +182,19 @@ make pex                                      # build/extracted/lna_core.spice
 | netlist/lna_core.sp | the drawn core, hand-written |
 | netlist/lna.sp | the IP as the mixer sees it: bond wire, coils, lines to the coils, gate estimate, core |
 | netlist/coils.sp | Pi models of Lg, Ls and Ld, generated by lna/coils.py |
+| model/lna.va | the behavioural model, Verilog-A for OpenVAF |
 | layout/lna_core.py | the core's layout, drawn with the kit's PCells |
 | layout/rules.py | own measure of LU.b and the wide-metal spacings on the GDS |
-| benches/ | plain ngspice decks, one a bench, and their shared includes |
-| lna/ | measurement code: coils, S-parameters, NF, noise parameters, P1dB, power-up, noise budget, supply |
+| benches/ | plain ngspice decks, one a bench, their shared includes and the configurations run outside CI |
+| lna/ | measurement code: coils, S-parameters, NF, noise parameters, P1dB, power-up, power-down, noise budget, supply, the model's fit, the datasheet |
 | tests/ | known-answer tests of lna/ and layout/rules.py; tests/faults/ holds the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the open items |
-| doc/ | design review table, review record, design notes, layout picture |
+| doc/ | datasheet, design review table, review record, design notes, plots and the layout picture |
 
 ## 6. Open items
 
-The open items, with their reasons, are listed in signoff/pending: the Verilog-A model with its
-rows model_s21 and iip3 and its planted fault, the datasheet, the power-down, and the planted
-fault ld_on_vdd, which the extracted core's gain margin no longer lets fail a row. The kit's DRC
-deck's two gaps stand there as a tool item, with layout/rules.py in their place.
+The open items, with their reasons, are listed in signoff/pending: the planted fault ld_on_vdd,
+which the extracted core's gain margin no longer lets fail a row, and the kit's DRC deck's two
+gaps, which stand there as a tool item with layout/rules.py in their place. The planted faults
+coils_swapped and rgate_decimal (a slip in the input loop that moves the model's S21 below
+12 dB at ss_hot) and src_via4_dropped (a layout slip) are caught.

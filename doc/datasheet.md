@@ -21,6 +21,11 @@ vddc through the bond wire and the damping resistor Rd. The bias is a replica Mb
 fingers, fed by the 200 uA reference through an rppd resistor, so that the core current is the
 reference times the finger ratio of 34.
 
+A high level on pd powers the amplifier down. A small inverter and two switches inside the core,
+all sg13_lv MOS, open the reference path in Mb's source and pull M1's gate to vss. M2's gate
+stays on vddc, so no current flows once M1 is off. The switch in Mb's source drops about as much
+as Ls and its line put under M1's source, so the replica still sees M1's Vgs.
+
 The coils, the bond wire and the lines between the core's edge and the coils are lumped models
 outside the drawn core (lna_core), which holds the transistors, the capacitors and the bias.
 
@@ -43,6 +48,10 @@ outside the drawn core (lna_core), which holds the transistors, the capacitors a
                                                                          Rb      VSS
                                                                           |
                                IREF 200 uA --> Mb (2 of M1's fingers, diode), Cb
+                                                 |
+                                                Msb (off while pd is high) -- VSS
+
+ PD --> inverter --> Msb gate;  PD --> Msg (M1's gate to VSS while pd is high)
 ```
 
 ## 2. Pins
@@ -56,10 +65,10 @@ The following table lists the pins of the amplifier (subcircuit lna in netlist/l
 | vdd | supply | 1.08 to 1.32 V, through the 1 nH bond wire |
 | vss | ground | ground and substrate |
 | iref | input | 200 uA reference current into the replica Mb |
-| pd | input | power-down, active high, CMOS levels from VDD (comes with the power-down) |
+| pd | input | power-down, active high, CMOS levels from VDD |
 
-The pin pd is not built yet. It comes with the power-down of section 9, which also turns the
-reference into a kit PMOS mirror fed by the bench's current source.
+The drawn core lna_core has the ports in, src, drain, out, vdd, vddc, iref, pd and vss. Lg
+connects in, Ls connects src, and Ld connects drain and vddc.
 
 ## 3. Operating conditions
 
@@ -69,7 +78,8 @@ The amplifier is specified and simulated under the following conditions.
 |---|---|
 | Supply voltage | 1.08 to 1.32 V, 1.2 V typical |
 | Junction temperature | -40 to 85 C, 27 C typical |
-| Reference current | 200 uA into iref |
+| Reference current | 200 uA into iref, from a PMOS mirror of the chip's bias block, off while pd is high |
+| pd | 0 V (on) or VDD (off), driven through 1 kohm with 100 ps edges in the benches |
 | Source and load | 50 ohm at both ports |
 | Load beside the output port | 50 fF (the next stage) |
 | Band | 5.15 to 5.35 GHz, 5.25 GHz centre |
@@ -87,12 +97,13 @@ folder under build/datasheet.
 <!-- table runs begin -->
 | Run | Time (s) |
 |---|---|
-| `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` | 476 |
-| `signoff sim benches/datasheet.toml sparams noise --corner tt --samples 10 -j 2 --out build/datasheet/mismatch` | 57 |
-| `signoff sim benches/datasheet.toml p1db_long --corner tt,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet/p1db_long` | 608 |
-| `signoff sim benches/datasheet.toml sparams_iref --corner ss_hot_iref160,ss_hot_iref240 --samples 0 -j 2 --out build/datasheet/iref` | 9 |
-| `signoff sim signoff/lna.toml budget --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/budget --schematic` | 2 |
-| `signoff run signoff/lna_core.toml -j 2` | 34 |
+| `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` | 683 |
+| `signoff sim benches/datasheet.toml sparams noise --corner tt --samples 10 -j 2 --out build/datasheet/mismatch` | 47 |
+| `signoff sim benches/datasheet.toml p1db_long --corner tt,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet/p1db_long` | 572 |
+| `signoff sim benches/datasheet.toml sparams_iref --corner ss_hot_iref160,ss_hot_iref240 --samples 0 -j 2 --out build/datasheet/iref` | 26 |
+| `signoff sim benches/datasheet.toml powerdown --corner ff_hot_hv --samples 0 -j 2 --out build/datasheet/powerdown_hot` | 80 |
+| `signoff sim signoff/lna.toml budget --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/budget --schematic` | 1 |
+| `signoff run signoff/lna_core.toml` | 23 |
 <!-- table runs end -->
 
 The following table gives every row of the sign-off configuration with its limit and its figure
@@ -102,25 +113,29 @@ names fewer corners is stated there only. The mismatch rows give the range over 
 <!-- table electrical begin -->
 | Row | Figure | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| s21 | S21, lowest over 5.15 to 5.35 GHz | sparams | at least 12 dB | 15.24 | 14.72 | 13.92 | 15.95 |
-| nf | Noise figure, highest over 5.15 to 5.35 GHz (50 ohm source at 290 K) | noise | at most 4 dB | 2.06 | 1.74 | 2.56 | 1.60 |
-| s11 | S11, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -10.08 | -9.71 | -9.51 | -10.35 |
-| s12 | S12, highest over 5.15 to 5.35 GHz | sparams | at most -30 dB | -38.32 | -40.48 | -37.89 | -39.49 |
-| k | Rollett stability factor K, lowest from 0.1 to 20 GHz | sparams | at least 1 | 5.18 | 5.42 | 5.90 | 4.65 |
+| s21 | S21, lowest over 5.15 to 5.35 GHz | sparams | at least 12 dB | 15.49 | 14.86 | 14.08 | 16.21 |
+| nf | Noise figure, highest over 5.15 to 5.35 GHz (50 ohm source at 290 K) | noise | at most 4 dB | 2.02 | 1.73 | 2.55 | 1.57 |
+| s11 | S11, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -10.25 | -9.75 | -9.55 | -10.55 |
+| s12 | S12, highest over 5.15 to 5.35 GHz | sparams | at most -30 dB | -38.33 | -40.32 | -37.79 | -39.47 |
+| k | Rollett stability factor K, lowest from 0.1 to 20 GHz | sparams | at least 1 | 5.02 | 5.26 | 5.72 | 4.52 |
 | ip1db | Input 1 dB compression at 5.25 GHz | p1db | at least -22 dBm | > -18 (bound) | > -18 (bound) | > -18 (bound) | > -18 (bound) |
-| power | Supply power, idle, from a transient, reference branch included | function | at most 9.6 mW | 6.80 |  |  |  |
-| nf_typical | Noise figure at typical, highest over the band (stretch) | noise | at most 3 dB (stretch) | 2.06 |  |  |  |
-| iip3 | IIP3 from the behavioural model, tones at 5.25 and 5.27 GHz (stretch) | model | at least -10 dBm (stretch) | not built |  |  |  |
-| model_s21 | Model S21 at 5.25 GHz against the transistors, absolute difference | model | at most 0.5 dB | not built |  |  |  |
-| function_typical | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, typical corner | function | at least 12 dB | 15.36 |  |  |  |
-| function | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, every corner | function | at least 12 dB | 15.36 | 14.93 | 14.13 | 16.01 |
-| s21_mismatch | S21 over the band, 10 fixed-seed mismatch samples at typical | sparams | at least 12 dB | 15.03 to 15.40 (10 samples) |  |  |  |
-| nf_mismatch | Noise figure over the band, 10 fixed-seed mismatch samples at typical | noise | at most 4 dB | 2.03 to 2.08 (10 samples) |  |  |  |
-| s22 | S22, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -12.91 | -9.24 | -9.58 | -9.30 |
-| noise_match | NF with a 50 ohm source above the least NF over source impedance at 5.25 GHz | sourcepull | at most 0.2 dB | 0.03 | 0.03 | 0.04 | 0.02 |
+| power | Supply power, idle, from a transient, reference branch included | function | at most 9.6 mW | 7.68 |  |  |  |
+| nf_typical | Noise figure at typical, highest over the band (stretch) | noise | at most 3 dB (stretch) | 2.02 |  |  |  |
+| iip3 | IIP3 from the behavioural model, tones at 5.25 and 5.27 GHz (stretch) | model | at least -10 dBm (stretch) | -0.50 | -2.79 | -2.96 | -0.42 |
+| model_s21 | Model S21 at 5.25 GHz against the transistors, absolute difference | model | at most 0.5 dB | 0.0018 | 0.0015 | 0.0017 | 0.0014 |
+| function_typical | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, typical corner | function | at least 12 dB | 15.61 |  |  |  |
+| function | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, every corner | function | at least 12 dB | 15.61 | 15.06 | 14.29 | 16.27 |
+| s21_mismatch | S21 over the band, 10 fixed-seed mismatch samples at typical | sparams | at least 12 dB | 15.27 to 15.63 (10 samples) |  |  |  |
+| nf_mismatch | Noise figure over the band, 10 fixed-seed mismatch samples at typical | noise | at most 4 dB | 2.01 to 2.05 (10 samples) |  |  |  |
+| s22 | S22, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -13.00 | -9.35 | -9.72 | -9.35 |
+| noise_match | NF with a 50 ohm source above the least NF over source impedance at 5.25 GHz | sourcepull | at most 0.2 dB | 0.03 | 0.04 | 0.04 | 0.03 |
 | mu_min | Edwards-Sinsky stability factor mu, lowest from 0.1 to 40 GHz | sparams | at least 1 | 1.00003 | 1.00004 | 1.00004 | 1.00002 |
+| pd_current | Supply current with pd high, VDD pin and reference branch, from a transient once settled | powerdown | at most 1 uA | 0.016 |  |  |  |
+| wake | Wake-up from pd falling until the core current stays within the change worth 0.5 dB of gain | powerdown | at most 1000 ns | 151 | 166 | 157 | 126 |
+| wake_gain | Tone gain while on less the tone gain at the wake-up time | powerdown | at most 0.5 dB | 0.42 | 0.47 | 0.49 | 0.41 |
+| model_gain | S21 of the behavioural model at 5.25 GHz, its parameters fitted to the extracted core at the same corner | model | at least 12 dB | 15.76 | 15.27 | 14.49 | 16.36 |
 
-Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (sparams, noise, p1db, function, sourcepull at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
+Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (sparams, noise, p1db, function, sourcepull, powerdown, model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 
 Mismatch rows: `signoff sim benches/datasheet.toml sparams noise --corner tt --samples 10 -j 2 --out build/datasheet/mismatch` (sparams, noise at tt), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 <!-- table electrical end -->
@@ -157,15 +172,17 @@ core's of section 4, by the shift that the design notes give (note 13).
 | Lg, substrate at the gate side | 0.1296 | 0.1007 | 0.1546 | 0.1007 |
 | line from Lg to the core | 0.0014 | 0.0011 | 0.0016 | 0.0011 |
 | gate resistance estimate | 0.0069 | 0.0054 | 0.0083 | 0.0054 |
-| M1, input device | 0.2575 | 0.2207 | 0.3669 | 0.1850 |
-| M2, cascode | 0.0902 | 0.0802 | 0.1491 | 0.0570 |
-| cascode gate bypass | 0.0010 | 0.0008 | 0.0013 | 0.0008 |
-| load tank, tap and lines | 0.0308 | 0.0266 | 0.0463 | 0.0210 |
+| M1, input device | 0.2496 | 0.2208 | 0.3676 | 0.1776 |
+| M2, cascode | 0.0841 | 0.0776 | 0.1434 | 0.0528 |
+| cascode gate bypass | 0.0010 | 0.0007 | 0.0012 | 0.0008 |
+| load tank, tap and lines | 0.0287 | 0.0254 | 0.0441 | 0.0195 |
 | bias network | 0.0120 | 0.0087 | 0.0131 | 0.0103 |
-| Ls, bond wire, capacitors, Rd | 0.0247 | 0.0189 | 0.0302 | 0.0189 |
-| sum of the groups | 0.6803 | 0.5610 | 0.9220 | 0.4982 |
-| total from .noise | 0.6803 | 0.5610 | 0.9220 | 0.4982 |
-| NF at 5.25 GHz (dB) | 2.25 | 1.93 | 2.84 | 1.76 |
+| the bench's reference mirror | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| pd driver, inverter and gate switch | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| Ls, bond wire, capacitors, Rd | 0.0249 | 0.0192 | 0.0308 | 0.0190 |
+| sum of the groups | 0.6646 | 0.5577 | 0.9155 | 0.4853 |
+| total from .noise | 0.6646 | 0.5577 | 0.9155 | 0.4853 |
+| NF at 5.25 GHz (dB) | 2.21 | 1.92 | 2.82 | 1.72 |
 
 Run: `signoff sim signoff/lna.toml budget --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/budget --schematic` (budget at tt, ss_cold, ss_hot, ff_cold), schematic core, 116 transistor fingers on the kit's RF device model (rfmode=1).
 <!-- table budget end -->
@@ -199,9 +216,9 @@ at the two cold corners.
 <!-- table p1db begin -->
 | Corner | Gain at -30 dBm (dB) | Input P1dB (dBm) | Output P1dB (dBm) | Compression at -6 dBm (dB) | Limit |
 |---|---|---|---|---|---|
-| tt | 15.36 | -16.13 | -1.77 | 6.68 | at least -22 dBm |
-| ss_cold | 14.93 | -15.44 | -1.51 | 6.91 | at least -22 dBm |
-| ff_cold | 16.01 | -17.05 | -2.04 | 6.85 | at least -22 dBm |
+| tt | 15.61 | -16.43 | -1.82 | 6.92 | at least -22 dBm |
+| ss_cold | 15.07 | -15.66 | -1.59 | 7.04 | at least -22 dBm |
+| ff_cold | 16.28 | -17.35 | -2.08 | 7.09 | at least -22 dBm |
 
 Run: `signoff sim benches/datasheet.toml p1db_long --corner tt,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet/p1db_long` (p1db_long at tt, ss_cold, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 <!-- table p1db end -->
@@ -213,18 +230,22 @@ The output power and the gain against the input power are plotted below from the
 ### 7.2 Third-order intercept
 
 IIP3 is a stretch goal of the specification, judged on the behavioural model with tones at 5.25
-and 5.27 GHz. The following table will hold the model's IIP3 beside a two-tone run of the
-transistors (build/iip3/iip3.txt, written by `make iip3`).
+and 5.27 GHz. The following table gives the model's IIP3 at each corner and, at tt, beside a
+two-tone run of the extracted transistors (`make iip3`). The model's cubic term comes from
+single-tone compression, and it reads about 4 dB above the transistors' own two-tone figure
+(design notes, note 17), so the transistor figure is the one to design with.
 
 <!-- table iip3 begin -->
-| Corner | IIP3, model (dBm) | IIP3, transistor two-tone (dBm) |
-|---|---|---|
-| tt | not run | not run |
-| ss_cold | not run | not run |
-| ss_hot | not run | not run |
-| ff_cold | not run | not run |
+| Corner | IIP3, model, sign-off run (dBm) | IIP3, model, make iip3 (dBm) | IIP3, transistor two-tone (dBm) |
+|---|---|---|---|
+| tt | -0.50 | -0.50 | -4.62 |
+| ss_cold | -2.79 |  | not run |
+| ss_hot | -2.96 |  | not run |
+| ff_cold | -0.42 |  | not run |
 
-No build/iip3/iip3.txt was found (make iip3 is not built yet).
+Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
+
+make iip3: build/iip3/model/spec/model/tt/command.log (the model bench at tt) and build/iip3/twotone/spec/twotone/tt/post.log (benches/twotone.sp, extracted core, -30 dBm a tone, 100 ns after 10 ns of settling).
 <!-- table iip3 end -->
 
 ## 8. Stability
@@ -236,26 +257,45 @@ output and port 2 sees only C2 and the 50 fF load, so that abs S22 tends to 1.
 <!-- table stability begin -->
 | Corner | K min, 0.1 to 20 GHz | at (GHz) | mu min, 0.1 to 40 GHz | at (GHz) | peak abs S22 (dB) |
 |---|---|---|---|---|---|
-| tt | 5.18 | 0.67 | 1.00003 | 0.10 | -0.0003 |
-| ss_cold | 5.42 | 0.60 | 1.00004 | 0.10 | -0.0003 |
-| ss_hot | 5.90 | 0.62 | 1.00004 | 0.10 | -0.0003 |
-| ff_cold | 4.65 | 0.73 | 1.00002 | 0.10 | -0.0002 |
+| tt | 5.02 | 0.67 | 1.00003 | 0.10 | -0.0003 |
+| ss_cold | 5.26 | 0.59 | 1.00004 | 0.10 | -0.0003 |
+| ss_hot | 5.72 | 0.62 | 1.00004 | 0.10 | -0.0003 |
+| ff_cold | 4.52 | 0.72 | 1.00002 | 0.10 | -0.0002 |
 
-Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (sparams at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
+Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (sparams at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 <!-- table stability end -->
 
 ## 9. Power-down and wake-up
 
-The power-down is not built yet. This section will give the supply current with pd high
-(pd_current_ua) and the wake-up time from pd low (wake_ns) from a powerdown bench, with a plot of
-the wake-up. The following table holds their places.
+With pd high the amplifier and its reference draw only leakage. The benches' reference is a kit
+PMOS mirror fed by a reference current, as the chip's bias block would be, and pd switches it
+off too. The supply current counts the VDD pin and the reference's branch alike. The powerdown
+bench switches pd high at 20 ns and reads the supply current over 300 to 400 ns, once it has
+settled. It then lets pd fall at 400 ns and tracks the core current against the change worth
+0.5 dB of gain, taken from two ac runs (the reference at 200 and at 160 uA). The wake-up time
+runs from pd falling to the moment after which the core current stays within that change. A
+-30 dBm tone started at that moment confirms the gain against a tone while on. The specification
+holds the supply current with pd high to at most 1 uA at tt, and the wake-up to at most 1 us at
+every corner. The following table gives both at each corner, and the supply current with pd high
+at fast and hot at 1.32 V, the leakiest condition.
 
 <!-- table powerdown begin -->
-| Figure | Meaning | Value |
-|---|---|---|
-| pd_current_ua | supply current with pd high (uA) | not built |
-| wake_ns | time from pd low to the gain settled (ns) | not built |
+| Corner | Supply current, pd high (uA) | Wake-up (ns) | Band of core current (mA) | Gain short of its value while on, at the wake-up time (dB) |
+|---|---|---|---|---|
+| tt | 0.016 | 151 | 0.94 | 0.42 |
+| ss_cold | 0.011 | 166 | 1.22 | 0.47 |
+| ss_hot | 0.020 | 157 | 1.31 | 0.49 |
+| ff_cold | 0.011 | 126 | 0.96 | 0.41 |
+| ff_hot_hv | 0.375 | 119 | 1.04 | 0.41 |
+
+Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (powerdown at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
+
+ff_hot_hv (ff, bcs, 1.32 V, 85 C): `signoff sim benches/datasheet.toml powerdown --corner ff_hot_hv --samples 0 -j 2 --out build/datasheet/powerdown_hot` (powerdown at ff_hot_hv), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 <!-- table powerdown end -->
+
+The wake-up at tt is plotted below from the same run.
+
+![Wake-up at tt](datasheet_wake.png)
 
 ## 10. Reference current tolerance
 
@@ -267,13 +307,13 @@ which sets the reference from the corner parameter iref_bench of the datasheet c
 <!-- table iref begin -->
 | Corner | Reference (uA) | S21 min (dB) | S21 at 5.25 GHz (dB) | S11 max (dB) | S22 max (dB) | K min |
 |---|---|---|---|---|---|---|
-| ss_hot_iref160 | 160 | 13.44 | 13.86 | -9.27 | -9.38 | 6.29 |
-| ss_hot | 200 | 13.92 | 14.33 | -9.51 | -9.58 | 5.90 |
-| ss_hot_iref240 | 240 | 14.14 | 14.56 | -9.58 | -9.80 | 5.64 |
+| ss_hot_iref160 | 160 | 13.69 | 14.11 | -9.37 | -9.47 | 6.09 |
+| ss_hot | 200 | 14.08 | 14.49 | -9.55 | -9.72 | 5.72 |
+| ss_hot_iref240 | 240 | 14.17 | 14.58 | -9.48 | -10.02 | 5.51 |
 
 Run: `signoff sim benches/datasheet.toml sparams_iref --corner ss_hot_iref160,ss_hot_iref240 --samples 0 -j 2 --out build/datasheet/iref` (sparams_iref at ss_hot_iref160, ss_hot_iref240), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 
-The 200 uA row is the sparams bench at ss_hot from `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners`.
+The 200 uA row is the sparams bench at ss_hot from `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners`.
 <!-- table iref end -->
 
 ![S21 at ss_hot against the reference current](datasheet_iref.png)
@@ -290,33 +330,37 @@ results.
 |---|---|
 | Area, bounding box | 29756 um2 |
 | DRC (kit deck) | pass: no violation |
-| LVS | pass: 15 devices and 8 ports match |
-| Extracted wiring | 333 fF |
-| S21 row on the extracted core | pass: 13.918 dB (at least 12) at ss_hot; 4 values from 13.918 to 15.947 |
+| LVS | pass: 19 devices and 9 ports match |
+| Extracted wiring | 353 fF |
+| S21 row on the extracted core | pass: 14.0783 dB (at least 12) at ss_hot; 4 values from 14.078 to 16.213 |
 | Verdict | PASS |
 
-From build/signoff/lna_core/report.json of `signoff run signoff/lna_core.toml -j 2` (signoff 1.6c).
+From build/signoff/lna_core/report.json of `signoff run signoff/lna_core.toml` (signoff 1.6c).
 <!-- table layout end -->
 
 ![layout of lna_core](lna_core_layout.png)
 
 ## 12. Behavioural model
 
-A Verilog-A model of the amplifier (model/lna.va) is not built yet. It will hold the input
-impedance, the transconductance, white noise sources and a cubic term, with parameters taken
-from the runs at the same corner, and a command bench "model" will print its S21 error against
-the transistors at 5.25 GHz (model.s21_err_db, at most 0.5 dB) and its IIP3 (model.iip3_dbm).
-The following table gives both at each corner once a model run exists.
+The Verilog-A model (model/lna.va, compiled by OpenVAF) holds the input impedance as a series R,
+L and C, a transconductance with a cubic term (i = gm v + g3 v^3, v across the input C), the
+output network (a series C into a parallel R, C and L) and an input noise voltage. The command
+bench "model" fits every parameter at each corner from ac, .noise and stepped-transient runs of
+the extracted amplifier, compiles the model, runs it in the same benches and prints its S21 error
+against the transistors at 5.25 GHz (at most 0.5 dB) and its IIP3. The fit makes the S21 at
+5.25 GHz agree by construction for a linear circuit, so the error checks the chain of fit, model
+and run (design notes, note 17). `make model CORNER=...` prints the fitted parameters. The
+following table gives both figures at each corner.
 
 <!-- table model begin -->
-| Corner | S21 error at 5.25 GHz (dB) | IIP3, model (dBm) |
-|---|---|---|
-| tt | not built | not built |
-| ss_cold | not built | not built |
-| ss_hot | not built | not built |
-| ff_cold | not built | not built |
+| Corner | S21, transistors (dB) | S21, model (dB) | S21 error at 5.25 GHz (dB) | S21 error over the band (dB) | NF, model (dB) | IIP3, model (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 15.76 | 15.76 | 0.0018 | 0.019 | 1.97 | -0.50 |
+| ss_cold | 15.27 | 15.27 | 0.0015 | 0.029 | 1.68 | -2.79 |
+| ss_hot | 14.49 | 14.49 | 0.0017 | 0.027 | 2.48 | -2.96 |
+| ff_cold | 16.36 | 16.36 | 0.0014 | 0.011 | 1.53 | -0.42 |
 
-The configuration has no model bench yet.
+Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 <!-- table model end -->
 
 ## 13. Open items
@@ -326,13 +370,8 @@ The following table lists the items that stand open in signoff/pending, with the
 <!-- table pending begin -->
 | Item | Reason |
 |---|---|
-| `lna:spec:model_s21` | the Verilog-A model (model/lna.va) and its command bench "model" are not built yet, so model_s21 and the stretch row iip3 have no figure |
-| `model` | Verilog-A model of input impedance, transconductance, cubic term and white noise, its fit from block runs at each corner, make model and make iip3: not built yet |
-| `model_fault` | the planted circuit fault that must move a figure of the model: not built yet, it comes with the model |
 | `kit_rules` | tool: the kit's KLayout deck, which signoff's drc runs, reports no spacing between two lines that are both wide (two MIM bottom plates 0.4 um apart pass) and passes LU.b when any part of a device's N+ active lies within 20 um of a tie; layout/rules.py measures both rules on build/gds/lna_core.gds in .ci/run and fails CI on a miss |
-| `datasheet` | doc/datasheet.md with its plots and make datasheet: not built yet |
-| `power_down` | the power-down with a defined wake-up that the specification announces: not built yet, no rows are locked for it |
-| `lna:faults:ld_on_vdd` | a listed miss: with the drain coil's supply end on vcore, S21 on the extracted core falls to 12.02 dB at ss_hot (13.92 dB without the fault), 0.02 dB above the row, so no row fails; on the schematic the same patch failed S21 at three corners. The planted fault coils_swapped stands beside it |
+| `lna:faults:ld_on_vdd` | a listed miss: with the drain coil's supply end on vcore, S21 on the extracted core falls to 12.24 dB at ss_hot (14.08 dB without the fault), 0.24 dB above the row, so no row fails; on the schematic the same patch failed S21 at three corners. The planted circuit faults coils_swapped and rgate_decimal stand beside it |
 
 Read from signoff/pending.
 <!-- table pending end -->

@@ -200,16 +200,17 @@ bypass holds at every strap.
 ## 11. Device stress at the top input level
 
 The p1db bench prints the largest Vds of M1 and M2 and the largest drain voltage over the
--18 dBm window (extracted). At ff_cold, 1.32 V, M2's Vds peaks at 1.41 V and the drain at
-2.05 V to vss; at ss_cold, 1.08 V, they are 1.33 V and 1.67 V. The highest of the crossings is
-slow and cold at 1.32 V, with 1.43 V and 1.98 V (review record). M1's Vds peaks at 0.63 V
-(ff_cold). The drain rises above the supply because Ld's swing rides on vddc. The largest
-voltage across a gate oxide is M2's drain to gate, drain minus vddc, 0.76 V at ff_cold.
+-18 dBm window (extracted, with the power-down drawn). At ff_cold, 1.32 V, M2's Vds peaks at
+1.44 V and the drain at 2.06 V to vss; at ss_cold, 1.08 V, they are 1.35 V and 1.67 V. The
+highest of the crossings is slow and cold at 1.32 V, with 1.45 V and 1.99 V (review record).
+M1's Vds peaks at 0.61 V (ff_cold). The drain rises above the supply because Ld's swing rides on
+vddc. The largest voltage across a gate oxide is M2's drain to gate, drain minus vddc, about
+0.76 V at ff_cold.
 
 The kit's documents on this machine give the thin-oxide MOS as a device for 1.2 V logic
 (Process Specification, section 1) and take its control parameters at VGS up to 1.65 V
 (section 2.1); they state no absolute Vds rating. Against the 1.32 V top of the supply range,
-M2's Vds exceeds it by up to 110 mV for part of each cycle, with -18 dBm in, 4 dB above the
+M2's Vds exceeds it by up to 130 mV for part of each cycle, with -18 dBm in, 4 dB above the
 input P1dB row's limit. M2's least Vds is 0.11 V at ff_cold, where the cascode touches the
 triode region at the top of each cycle, which is where compression begins.
 

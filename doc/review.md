@@ -11,27 +11,31 @@ it says schematic.
 
 The crossings were run once, outside CI, with the shortest bench of each block: sparams, noise
 and p1db for the amplifier, function for the bias (power-up and settling), supply for the
-supply's damping (`make crossings`). The corners come from benches/crossings.toml, which
+supply's damping and powerdown for the power-down (`make crossings`, 29 min 23 s, with the
+power-down drawn and the bench reference as a PMOS mirror). The corners come from benches/crossings.toml, which
 adds them to the corners of signoff/lna.toml. Passives follow the named corner (wcs or bcs). Every row of the
 specification and every project row is met at each crossing, and no block stopped working, so no
 crossing was added to signoff/lna.toml.
 
 | Figure | ss_cold_hv (ss, wcs, 1.32 V, -40 C) | ff_hot_lv (ff, bcs, 1.08 V, 85 C) | ss_hot_bcs (ss, bcs, 1.08 V, 85 C) | ff_cold_wcs (ff, wcs, 1.32 V, -40 C) |
 |---|---|---|---|---|
-| S21 min (dB) | 15.55 | 14.73 | 14.35 | 15.57 |
-| S11 max (dB) | -10.68 | -9.38 | -9.19 | -10.72 |
-| S12 max (dB) | -40.95 | -36.44 | -38.10 | -39.19 |
-| S22 max (dB) | -9.25 | -10.54 | -9.74 | -9.50 |
-| K min | 5.23 | 5.05 | 5.46 | 4.95 |
+| S21 min (dB) | 15.77 | 14.99 | 14.51 | 15.84 |
+| S11 max (dB) | -10.86 | -9.52 | -9.23 | -10.97 |
+| S12 max (dB) | -40.94 | -36.40 | -38.03 | -39.16 |
+| S22 max (dB) | -9.31 | -10.60 | -9.79 | -9.58 |
+| K min | 5.10 | 4.87 | 5.31 | 4.80 |
 | mu min | 1.00 | 1.00 | 1.00 | 1.00 |
-| NF max (dB) | 1.61 | 2.46 | 2.57 | 1.60 |
-| Supply power (mW) | 7.45 | 6.19 | 5.67 | 7.94 |
-| Gain after power-up (dB) | 15.76 | 14.72 | 14.39 | 15.78 |
-| Bias settling (ns) | 317 | 220 | 227 | 310 |
+| NF max (dB) | 1.59 | 2.42 | 2.55 | 1.57 |
+| Supply power (mW) | 8.30 | 7.11 | 6.46 | 8.94 |
+| Gain after power-up (dB) | 15.98 | 14.98 | 14.55 | 16.05 |
+| Bias settling (ns) | 318 | 223 | 229 | 311 |
 | Re Z(vddc) in band (ohm) | 0.23 | 0.32 | 0.33 | 0.23 |
-| Peak abs Z(vddc) (ohm) | 7.7 | 9.3 | 9.3 | 7.7 |
+| Peak abs Z(vddc) (ohm) | 7.7 | 9.3 | 9.2 | 7.7 |
 | Input P1dB (dBm) | > -18 | > -18 | > -18 | > -18 |
-| M2's largest Vds at -18 dBm (V) | 1.43 | 1.22 | 1.31 | 1.33 |
+| M2's largest Vds at -18 dBm (V) | 1.45 | 1.25 | 1.33 | 1.35 |
+| Supply current, pd high (uA) | 0.010 | 0.33 | 0.020 | 0.011 |
+| Wake-up (ns) | 187 | 115 | 110 | 181 |
+| Gain short at the wake-up time (dB) | 0.44 | 0.41 | 0.45 | 0.44 |
 
 Re Z(vddc) at the two fast or hot crossings with bcs passives (0.32 and 0.33 ohm) lies above
 the architecture's budget of 0.3 ohm; it is a budget, not a row, and the S21, S12 and K rows
@@ -41,25 +45,26 @@ the schematic's sizes of that time, and met every row.
 ## 2. Mismatch
 
 Thirty fixed-seed mismatch samples were run, outside CI, at tt and at ss_hot with the sparams
-and noise benches (`signoff sim signoff/lna.toml BENCH --corner C --samples 30`). The table
-gives the figures of the mismatch rows. CI keeps the ten-sample rows at tt.
+and noise benches, with the power-down drawn (`signoff sim signoff/lna.toml sparams noise
+--corner tt,ss_hot --samples 30 -j 2`, 5 min 22 s). The table gives the figures of the mismatch
+rows. CI keeps the ten-sample rows at tt.
 
 | Corner | Figure | Min | Mean | Max |
 |---|---|---|---|---|
-| tt | S21 min (dB) | 15.03 | 15.24 | 15.50 |
-| tt | NF max (dB) | 2.02 | 2.06 | 2.08 |
-| ss_hot | S21 min (dB) | 13.79 | 13.91 | 14.05 |
-| ss_hot | NF max (dB) | 2.55 | 2.56 | 2.58 |
+| tt | S21 min (dB) | 15.27 | 15.47 | 15.64 |
+| tt | NF max (dB) | 2.01 | 2.03 | 2.05 |
+| ss_hot | S21 min (dB) | 13.97 | 14.07 | 14.15 |
+| ss_hot | NF max (dB) | 2.55 | 2.55 | 2.56 |
 
-Over the same thirty samples S11 stays between -9.57 and -9.46 dB and S22 between -9.68 and
--9.48 dB at ss_hot.
+Over the same thirty samples S11 stays between -9.58 and -9.51 dB and S22 between -9.84 and
+-9.61 dB at ss_hot.
 
 ## 3. Budgets not held
 
-The core carries 5.5 mA at tt (5.67 mA from the supply with the 0.2 mA reference, 6.80 mW),
-above the 3.8 mA of the architecture's budget and within the 6 mA that its revision 2 allows
-with a design note (design note 7). Supply power is 7.94 mW at the highest crossing, against
-the 9.6 mW limit at tt.
+The core carries 6.0 mA at tt (6.40 mA from the supply with the reference's two 0.2 mA
+branches, 7.68 mW), above the 3.8 mA of the architecture's budget and at the 6 mA that its
+revision 2 allows with a design note (design notes 7 and 15). Supply power is 8.94 mW at the
+highest crossing, against the 9.6 mW limit at tt.
 
 The drain load departs from the budget of 150 to 250 ohm. With the output matched to 50 ohm,
 R_tot is half of Ld's Rp, about 410 ohm with the 2.1 nH coil, and the drain swings 0.45 V at
@@ -67,7 +72,7 @@ tt and 0.51 V at ff_cold at -22 dBm, above the 0.4 V budget. The p1db bench show
 1 dB of compression at -18 dBm at every corner and crossing, so the swing costs no limit, and
 the p1db row is met as a bound (design note 11 gives the device stress).
 
-S21 at the worst corner is 13.92 dB on the extracted core, which meets the budget of 13 dB. On
+S21 at the worst corner is 14.08 dB on the extracted core, which meets the budget of 13 dB. On
 the schematic, before the trim on the extracted netlist, the same search reached only 12.51 dB
 (design note 7).
 
