@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from lna.data import MeasurementError, read_wrdata
+from lna.function import mean_over
 from lna.rf import F0_HZ
 from lna.tone import tone_amplitude, transducer_gain_db
 
@@ -46,13 +47,6 @@ def band_from_gain(icore_on, gain_on, icore_low, gain_low, step_db=GAIN_STEP_DB)
     if drop_db <= 0:
         raise MeasurementError(f"the gain does not fall with the core current ({drop_db:+.3f} dB)")
     return step_db * (icore_on - icore_low) / drop_db
-
-
-def mean_over(time, value, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasurementError(f"no samples in {start * 1e9:g} to {stop * 1e9:g} ns")
-    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def off_current(time, idd, window=OFF_WINDOW_S, limit=PD_CURRENT_LIMIT_A):

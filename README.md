@@ -152,9 +152,10 @@ make test         # the known-answer tests of the measurement code (pytest)
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that
 everything that failed stands in signoff/pending. The drawn core signs off (`SIGNOFF PASS`); the
 whole amplifier reads `SIGNOFF OPEN`, because the planted fault ld_on_vdd no longer moves a row
-on the extracted core and stands as a listed miss. `signoff run signoff/lna.toml --release`
-reads `SIGNOFF FAIL` for the same reason, since a release admits no open item: the fault is the
-one thing that stands in its way.
+on the extracted core and stands as a listed miss. With `--release`, which admits no open item,
+the drawn core reads `SIGNOFF PASS lna_core: 6 passed` and the whole amplifier reads `SIGNOFF
+FAIL lna (not signed off): 2 passed; failed: faults`. Every one of its 19 rows passes there, and
+that listed fault is the only item that stands in the way of a release.
 
 Single benches at one corner, at its own supply and temperature unless VDD (V) or TEMP (C) is
 given. Each run lands in build/BENCH/CORNER[_VDDV][_TEMPC]:

@@ -90,6 +90,8 @@ scripts.
 | supply | 6.2 |
 | p1db | 157.0 |
 | function | 69.2 |
+| powerdown | 83.9 |
+| model (fit, compile and model runs) | 41.5 |
 
 The whole `signoff run signoff/lna.toml`, with four corners, ten mismatch samples and two
 faults, took 4 min 42 s on 8 cores with nothing else running; `signoff run
