@@ -35,7 +35,7 @@ The following table holds the findings of the architecture's design review.
      - major
      - Lg near 2 to 2.7 nH with more Cex; Lg budgeted at 0.30 of F - 1 in its three parts.
      - ``make budget`` (schematic) prints Lg's three parts beside the total; noise bench: NF
-       2.56 dB at ss_hot, the worst corner.
+       2.55 dB at ss_hot, the worst corner.
    * - R3
      - The gain formula was 6 dB low; a tap matched to Rp swings the drain 0.9 V at -22 dBm.
      - major
@@ -95,8 +95,8 @@ The following case was found in the plan as first built.
      - major
      - The tapped pair matches Ld's Rp to the 50 ohm port with its 50 fF, trimmed on the
        extracted core.
-     - project row s22 (at most -8 dB): -12.91 dB at tt and -9.24 dB at ss_cold, the worst
-       corner.
+     - project row s22 (at most -8 dB): -13.00 dB at tt and -9.35 dB at ss_cold and ff_cold,
+       the worst corners.
 
 3. Review of the first cut
 --------------------------

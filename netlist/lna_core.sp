@@ -59,7 +59,7 @@ xmni  pdb   pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 xmsb  mbs   pdb   vss   vss  sg13_lv_nmos w=10u l=0.13u ng=2
 
 * holds g low while off; the smallest switch, since its drain sits on the
-* gate: 0.5 um adds well under 1 fF to the 296 fF at the input
+* gate: 0.5 um and its wire add 0.15 fF to the 296 fF at the input (extracted)
 xmsg  g     pd    vss   vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- supply -------------------------------------------------------------------

@@ -93,8 +93,9 @@ scripts.
 | powerdown | 83.9 |
 | model (fit, compile and model runs) | 41.5 |
 
-The whole `signoff run signoff/lna.toml`, with four corners, ten mismatch samples and two
-faults, took 4 min 42 s on 8 cores with nothing else running; `signoff run
-signoff/lna_core.toml` took 19 s. The whole of .ci/run (packages, coils, layout, the kit-rule
-script, the tests and both sign-off runs) took 405 s in a fresh clone with an empty HOME on
-8 cores; it prints its time at its end.
+The whole `signoff run signoff/lna.toml`, with four corners, ten mismatch samples and three
+faults, took 6 min 29 s on 8 cores with nothing else running (with --release); `signoff run
+signoff/lna_core.toml` took under 40 s. The whole of .ci/run (packages, coils, layout, the
+kit-rule script, the tests and both sign-off runs) took 459 s in a fresh clone with an empty HOME
+on 8 cores; it prints its time at its end. Outside CI, `make crossings` took 29 min 23 s and
+`make datasheet` 27 min 22 s.
