@@ -120,7 +120,7 @@ plan's revision 2 (F9 to F13).
      - M1 and M2 on rfmode=1, written per finger; the amplifier re-sized and trimmed on the
        extracted core.
      - design notes 6, 7 and 13; every row at every corner: S21 14.08 dB at ss_hot, the worst
-       corner, NF 2.55 dB (with the power-down drawn).
+       corner, NF 2.55 dB (sparams and noise benches, extracted, with the power-down drawn).
    * - F2
      - No gate resistance was modelled: 2 to 10 ohm at M1's gate cost 0.09 to 0.47 dB.
      - major

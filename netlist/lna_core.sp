@@ -13,7 +13,7 @@
 xm1   mid   g     src   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 m=68 rfmode=1
 
 * cascode, gate on vddc; 48 fingers keep the drain's capacitance low and still
-* leave M1 0.26 V of Vds at ss_cold, above its Vdsat of 0.20 V
+* leave M1 0.25 V of Vds at ss_cold, above its Vdsat of 0.20 V
 xm2   drain vddc  mid   vss  sg13_lv_nmos w=2.4u l=0.13u ng=1 m=48 rfmode=1
 
 * damped bypass at M2's gate strap: 5.1 pF in series with 10 ohm, near

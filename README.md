@@ -76,8 +76,9 @@ Mismatch rows: `signoff sim benches/datasheet.toml sparams noise --corner tt --s
 
 ## 1. Description
 
-The input device M1 is 68 fingers of 2.4 um at 0.13 um and carries 6.0 mA at tt, set by the
-replica Mb (two of the same fingers) from the 200 uA reference. The supply draws 6.40 mA in all
+The input device M1 is 68 fingers of 2.4 um at 0.13 um and carries 6.0 mA at tt (powerdown
+bench's operating point, extracted), set by the replica Mb (two of the same fingers) from the
+200 uA reference. The supply draws 6.40 mA in all
 at tt, the reference's own branch included (function bench, extracted). Lg and Ls with M1's Cgs
 and Cex resonate at 5.25 GHz, and Re Zin = gm Ls / (Cgs + Cex) is 50 ohm. The cascode M2 has its
 gate on the decoupled vddc, with a bypass damped by its series rppd at the gate strap, so that
@@ -98,13 +99,13 @@ The p1db bench steps the input from -30 to -18 dBm, and the gain never fell by 1
 (at -18 dBm it is 0.58 dB down at tt), so that row is met only as the bound -18 dBm. A longer
 sweep to -6 dBm, outside CI, puts the input P1dB at -15.7 to -17.4 dBm (datasheet, section 7).
 Ten fixed-seed mismatch samples at tt give S21 from 15.27 to 15.63 dB and NF from 2.01 to
-2.05 dB. The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, passives
+2.05 dB (sparams and noise benches, extracted). The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, passives
 against transistors both ways) and thirty mismatch samples are in the review record
 (doc/review.md).
 
 A Verilog-A model (model/lna.va) is fitted at each corner to the extracted amplifier by the
 model bench; its S21 at 5.25 GHz agrees with the transistors within 0.002 dB, by construction
-of the fit, and within 0.03 dB over the band. No logic is synthesised in this IP, so it has no
+of the fit, and within 0.03 dB over the band (model bench, extracted, four corners). No logic is synthesised in this IP, so it has no
 logic bench, no flow run and no logic fault.
 
 ## 2. Pins
