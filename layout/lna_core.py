@@ -205,6 +205,18 @@ def strap_column(d, strip, y0, y1, up_to="Metal2"):
     return xc
 
 
+def drain_column(d, strip, y0, y1, yt):
+    """Stack from a 0.16 um strip to TopMetal1: Via1 to Via4 along it, one TopVia1 at yt."""
+    xc = (strip.left + strip.right) / 2
+    d.rect("Metal1", xc - 0.105, y0, xc + 0.105, y1)
+    for metal, cut in (("Metal2", "Via1"), ("Metal3", "Via2"), ("Metal4", "Via3"), ("Metal5", "Via4")):
+        half = 0.31 if metal == "Metal5" else 0.13
+        d.rect(metal, xc - half, y0, xc + half, y1)
+        d.cuts(cut, xc - 0.095, y0 + 0.05, xc + 0.095, y1 - 0.05, space=0.22)
+    d.cuts("TopVia1", xc - 0.21, yt - 0.21, xc + 0.21, yt + 0.21)
+    return xc
+
+
 def gate_via(d, x, y):
     """Poly pad on a gate with a contact, Via1 and Via2: a Metal3 lead lands here."""
     d.rect("GatPoly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
@@ -376,30 +388,29 @@ def draw(d):
     d.rect("Metal1", g2[0], g2[1], x_v + 1.0, g2[3])
     d.cuts("Via1", x_v - 0.9, yv - 0.095, x_v + 0.9, yv + 0.095)
     d.stack("Metal2", "TopMetal1", x_v - 1.0, yv - 1.0, x_v + 1.0, yv + 1.0)
-    band_m2 = (y2 + 0.05, y2 + 0.6 * WF)
+    band_m2 = (y2 + 0.05, y2 + 1.0)
     mid2_x = [strap_column(d, s, *band_m2) for s in s2[0::2]]
     xs_mid = mid_x + mid2_x
     d.rect("Metal2", min(xs_mid) - 0.1, band_m1[0], max(xs_mid) + 0.1, band_m2[1])
-    # drain bar on Metal1 and Metal2; one stack up to TopMetal1 under the line
-    dbar = (min(s2[0].left, dl0), y2 + WF + 0.25, max(s2[-1].right, dl1), y2 + WF + 0.95)
-    for s in s2[1::2]:
-        d.rect("Metal1", s.left, y2 + WF - 0.01, s.right, dbar[1] + 0.01)
-    d.stack("Metal1", "Metal2", *dbar)
-    d.stack("Metal2", "Metal5", dl0, dbar[1], dl1, dbar[3])
-    ys = (dbar[1] + dbar[3]) / 2
-    d.cuts("TopVia1", dl0 + 0.42, ys - 0.21, dl1 - 0.42, ys + 0.21)
+    # Each drain strip rises on its own stack, Via1 to TopVia1, into a TopMetal1
+    # bar over the row, so that no strip and no lower metal carries the row's
+    # current along it.
+    band_d = (band_m2[1] + 0.21, y2 + WF - 0.05)
+    ys = (band_d[0] + band_d[1]) / 2
+    xs_d = [drain_column(d, s, *band_d, ys) for s in s2[1::2]]
+    bar_r = max(dl1, xs_d[-1] + 0.65)
+    d.rect("TopMetal1", xs_d[0] - 0.65, ys - 0.82, bar_r, ys + 0.82)
 
     # ---- C1 above the drain bar, C2 right of the drain line ----
-    yc = max(dbar[3] + M5S, ys + 1.05)                                # MIM clear of the strap
+    yc = band_d[1] + M5S                                             # clear of the stacks' Metal5
     c1w = cell["c1"].dbbox().width()
     c1 = d.place(cell["c1"], x_dr - 2.5 - c1w, yc)
     c1_5, c1_t = c1.box("Metal5"), c1.box("TopMetal1")
     if c1_5.left < land[1] + M5S:
         raise ValueError("C1 reaches the input capacitor")
-    d.rect("TopMetal1", c1_t.right - 3.0, ys - 1.0, dl1, ys + 1.0)
+    d.rect("TopMetal1", c1_t.left, ys - 0.82, bar_r, c1_t.bottom + 0.5)    # bar up to C1's plate
     d.rect("TopMetal1", dl0, ys - 1.0, dl1, ys + 2.9)
     d.cuts("TopVia2", dl0 + 0.5, ys - 0.5, dl1 - 0.5, ys + 2.4)
-    d.rect("TopMetal1", c1_t.right - 3.0, ys + 0.5, c1_t.right, c1_t.bottom + 0.5)
     yo = (ys + 4.6, ys + 7.6)                                        # out band
     yt = (yo[0] + 0.5, yo[0] + 0.5 + OUT)                            # out line
     d.rect("Metal5", c1_5.right - 0.1, yo[0], x_dr + 3.4, yo[1])
@@ -496,7 +507,9 @@ def draw(d):
     y_rd = cd5[1].top + 1.35 - 0.61
     rd = d.place(cell["rd"], (cd5[1].left + cd5[1].right - rdw) / 2, y_rd)
     lo, hi = sorted(rd("Metal1"), key=lambda b: b.bottom)
-    H = hi.top + 0.6
+    # the vdd port, 5.4 um of Metal2 over the upper head: entered at any one point,
+    # each half of the core current stays within 0.4 of the Metal2 limit
+    H = hi.top + 5.1
     n = max(1, int(lo.width() / 5.0))
     pitch = lo.width() / n
     for k in range(n):
@@ -506,7 +519,7 @@ def draw(d):
         d.stack("Metal2", "Metal5", xa - 0.05, lo.top - 0.62, xb_ + 0.05, lo.top)
         d.cuts("TopVia1", xa + 0.1, lo.top - 0.52, xb_ - 0.1, lo.top - 0.1)
     d.rect("TopMetal1", lo.left, cdt[1].top - 1.0, lo.right, lo.top + 0.32)
-    d.rect("Metal1", hi.left, hi.bottom, hi.right, H)
+    d.rect("Metal1", hi.left, hi.bottom, hi.right, hi.top + 0.6)
     d.rect("Metal2", hi.left, hi.bottom, hi.right, H)
     d.cuts("Via1", hi.left + 0.05, hi.bottom + 0.055, hi.right - 0.05, hi.top - 0.055)
     rdb = rd.bbox()

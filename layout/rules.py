@@ -8,6 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+# the project's root, for a run as a script
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from layout import em  # noqa: E402
+
 
 class MeasurementError(Exception):
     """The layout is missing, unreadable or lacks the layers a rule needs."""
@@ -160,16 +164,37 @@ def check(layout, cell):
     return lines, count, errors
 
 
+def currents(layout, cell, name):
+    """Report lines of the DC current-density measure on the paths of table name."""
+    if name not in em.TABLES:
+        raise MeasurementError(f"no table of current paths for {name}")
+    rows = em.measure(layout, cell, em.TABLES[name])
+    lines, misses = em.table(rows)
+    worst = max(rows, key=lambda row: row.use)
+    head = (f"currents = {misses}  ({len(em.TABLES[name])} paths, worst {worst.use:.2f} of the kit's"
+            f" limit at {worst.path} {worst.item}, at most {em.DERATE:g})")
+    return [head] + lines, misses
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing of a GDS")
+    parser = argparse.ArgumentParser(description="LU.b, wide-metal spacing and DC current density of a GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to check (default: the only top cell)")
+    parser.add_argument("--currents", metavar="TABLE",
+                        help="also measure the DC paths of this table (layout/em.py), such as lna_core")
     args = parser.parse_args(argv)
     try:
         layout, cell = load(args.gds, args.cell)
         lines, count, errors = check(layout, cell)
     except MeasurementError as error:
-        lines, count, errors = [], 0, [str(error)]
+        layout, lines, count, errors = None, [], 0, [str(error)]
+    if layout is not None and args.currents:
+        try:
+            more, misses = currents(layout, cell, args.currents)
+            lines += more
+            count += misses
+        except (MeasurementError, em.MeasurementError) as error:
+            errors.append(f"currents: {error}")
     for line in lines:
         print(line)
     for error in errors:
