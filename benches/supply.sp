@@ -21,7 +21,7 @@ lw_in   lg_b   wi     0.030n
 rw_in   wi     gr     0.11
 cw_in1  lg_b   0      2.1f
 cw_in2  gr     0      2.1f
-lw_dr   drain  wd     0.105n
+lw_dr   drain  wd     0.109n
 rw_dr   wd     ld_b   0.11
 cw_dr1  drain  0      2.1f
 cw_dr2  ld_b   0      2.1f
@@ -32,7 +32,7 @@ lw_out  out    wo     0.115n
 rw_out  wo     rfout  0.11
 cw_out1 out    0      2.1f
 cw_out2 rfout  0      2.1f
-rgate   gr     in     0.56
+rgate   gr     in     0.97
 xcore   in src drain out vcore vddc iref pd 0 lna_core
 
 * 50 ohm terminations

@@ -22,7 +22,7 @@ xld    ld_a   ld_b   vss coil_ld
 * TopMetal2, 5 um wide, 11 um over the substrate: 0.6 nH/mm and 0.085 fF/um,
 * 11 mohm/sq. Lengths are from the floorplan, core edge to coil terminal.
 * Half of each line's capacitance sits at either end. The drain and out lines
-* also run inside the core (125 um and 141 um of TopMetal2); the extraction
+* also run inside the core (131 um and 142 um of TopMetal2); the extraction
 * holds their capacitance, and their inductance is added here.
 
 * src to Ls, 30 um: Ls is only 0.41 nH, so this line is kept shortest
@@ -37,8 +37,8 @@ rw_in   wi     gr     0.11
 cw_in1  lg_b   vss    2.1f
 cw_in2  gr     vss    2.1f
 
-* drain to Ld, 50 um, after 125 um inside the core
-lw_dr   drain  wd     0.105n
+* drain to Ld, 50 um, after 131 um inside the core
+lw_dr   drain  wd     0.109n
 rw_dr   wd     ld_b   0.11
 cw_dr1  drain  vss    2.1f
 cw_dr2  ld_b   vss    2.1f
@@ -55,12 +55,13 @@ cw_out1 out    vss    2.1f
 cw_out2 rfout  vss    2.1f
 
 * ---- gate resistance the extraction cannot see ------------------------------------
-* The drawn gate holds 1.31 ohm: 68 fingers of poly and contacts (0.27 ohm),
-* the Metal1/Metal2 gate strap fed from one end (0.49 ohm) and the via riser
-* to Cin's bottom plate (0.55 ohm). The RF model already holds 0.66 ohm. The
-* difference, 0.65 ohm, times (Cgs / (Cgs + Cex))^2 = 0.86, the share of the
-* loop current that crosses the gate, is kept here.
-rgate   gr     in     0.56
+* The drawn gate holds 1.78 ohm: 68 fingers of poly contacted at one end only,
+* each with two contacts (0.74 ohm), the Metal1/Metal2 gate strap fed from one
+* end (0.49 ohm) and the via riser to Cin's bottom plate (0.55 ohm). The RF
+* model already holds 0.66 ohm. The difference, 1.12 ohm, times
+* (Cgs / (Cgs + Cex))^2 = 0.86, the share of the loop current that crosses the
+* gate, is kept here.
+rgate   gr     in     0.97
 
 * ---- core -----------------------------------------------------------------------
 xcore  in src drain out vcore vddc iref pd vss lna_core
