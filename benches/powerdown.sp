@@ -71,6 +71,9 @@ set tone_stop = $&stop
 
 * ---- the same run with the tones: 4 ps while on, free steps to the wake-up
 * time, 4 ps again from there; the step limit is set anew at each resume ----
+* reset rewinds the circuit to time zero, so that the breakpoints below lie
+* ahead of the run and are not dropped as lying in the past
+reset
 alter @vsig[sin] = [ 0 20m 5.25e9 $tone_start ]
 save v(rfout)
 stop when time = 9n
