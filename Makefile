@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 PYTHON ?= python3
+COMMA  := ,
 CORNER ?= tt
 # empty: the corner's own supply and temperature
 VDD    ?=
@@ -14,65 +15,71 @@ SIM     = signoff sim $(CONFIG)
 AT  = --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --samples 0
 RUN = $(CORNER)$(if $(VDD),_$(VDD)V)$(if $(TEMP),_$(TEMP)C)
 
-.PHONY: all setup coils sparams nf budget sourcepull p1db function supply powerdown model iip3 crossings datasheet test signoff clean
+.PHONY: all setup coils sparams nf budget sourcepull p1db function supply powerdown model iip3 crossings currents gateline datasheet test signoff clean
 
-all: coils
+COILS = netlist/coils.sp
+
+all: $(COILS)
 
 # python packages of the measurement code
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# coil models, written anew on every call
+# coil models: the benches rebuild them only when their generator changes;
+# make coils writes them anew
+$(COILS): lna/coils.py
+	$(PYTHON) -m lna.coils --out $@
+
 coils:
-	$(PYTHON) -m lna.coils --out netlist/coils.sp
+	$(PYTHON) -m lna.coils --out $(COILS)
 
 # benches, each run in build/BENCH/RUN
-sparams: coils
+sparams: $(COILS)
 	$(SIM) sparams $(AT) --out build/sparams/$(RUN)
 	mkdir -p build/touchstone
 	cp build/sparams/$(RUN)/spec/sparams/$(CORNER)*/lna.s2p build/touchstone/lna_$(RUN).s2p
 	@echo "Touchstone file: build/touchstone/lna_$(RUN).s2p"
 
-nf: coils
+nf: $(COILS)
 	$(SIM) noise $(AT) --out build/nf/$(RUN)
 
 # device noise is named by schematic instance, so the schematic even after extraction
-budget: coils
+budget: $(COILS)
 	$(SIM) budget $(AT) --schematic --out build/budget/$(RUN)
 	@echo "== budget at $(RUN) =="
 	@cat build/budget/$(RUN)/spec/budget/$(CORNER)*/post.log
 
-sourcepull: coils
+sourcepull: $(COILS)
 	$(SIM) sourcepull $(AT) --out build/sourcepull/$(RUN)
 	@echo "== sourcepull at $(RUN) =="
 	@cat build/sourcepull/$(RUN)/spec/sourcepull/$(CORNER)*/post.log
 
-p1db: coils
+p1db: $(COILS)
 	$(SIM) p1db $(AT) --out build/p1db/$(RUN)
 	@echo "== p1db at $(RUN) =="
 	@cat build/p1db/$(RUN)/spec/p1db/$(CORNER)*/post.log
 
-function: coils
+function: $(COILS)
 	$(SIM) function $(AT) --out build/function/$(RUN)
 
-supply: coils
+supply: $(COILS)
 	$(SIM) supply $(AT) --out build/supply/$(RUN)
 
 # off current and wake-up; fast and hot at 1.32 V, outside CI:
 #   make powerdown CONFIG=benches/crossings.toml CORNER=ff_hot_lv VDD=1.32
-powerdown: coils
+powerdown: $(COILS)
 	$(SIM) powerdown $(AT) --out build/powerdown/$(RUN)
 	@echo "== powerdown at $(RUN) =="
 	@cat build/powerdown/$(RUN)/spec/powerdown/$(CORNER)*/post.log
 
 # behavioural model: fitted parameters and figures of the command bench
-model: coils
+model: $(COILS)
 	$(SIM) model $(AT) --out build/model/$(RUN)
 	@echo "== model at $(RUN) =="
 	@cat build/model/$(RUN)/spec/model/$(CORNER)*/command.log
 
 # model two-tone beside the extracted core's, at tt (minutes)
-iip3: coils
+iip3: $(COILS)
 	$(SIM) model --corner tt --samples 0 --out build/iip3/model
 	signoff sim benches/iip3.toml twotone --corner tt --samples 0 --out build/iip3/twotone
 	$(PYTHON) -m lna.twotone summary build/iip3/model/spec/model/tt/command.log \
@@ -80,7 +87,7 @@ iip3: coils
 
 # shortest benches at the crossings of the ranges, outside CI
 CROSSINGS = ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
-crossings: coils layout
+crossings: $(COILS) layout
 	for corner in $(CROSSINGS); do \
 	    for bench in sparams noise supply function p1db powerdown; do \
 	        mkdir -p build/crossings/$$corner; \
@@ -90,8 +97,21 @@ crossings: coils layout
 	    done; \
 	done
 
+# highest DC currents of the core's paths with the reference 20 % high, outside
+# CI; layout/em.py types in the highest
+CURRENT_CORNERS = tt,ss_cold,ss_hot,ff_cold,ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs,ff_hot_hv
+currents: $(COILS) layout
+	signoff sim benches/currents.toml currents --corner $(subst $(COMMA),_iref240$(COMMA),$(CURRENT_CORNERS))_iref240 \
+	    --samples 0 -j 3 --out build/currents | grep '^currents'
+
+# M2's gate line: its inductance from the layout, then mu and K with it in
+# copies of the extracted core at tt and ff_cold (3 min), outside CI
+gateline: $(COILS) layout
+	$(KLAYOUT_PYTHON) -m lna.gateline estimate --gds build/gds/lna_core.gds --out build/gateline/route.json
+	$(PYTHON) -m lna.gateline study --route build/gateline/route.json --out build/gateline
+
 # doc/datasheet.md's tables and doc/datasheet_*.png from fresh runs in build/datasheet, outside CI
-datasheet: coils layout iip3
+datasheet: $(COILS) layout iip3
 	$(PYTHON) -m lna.datasheet
 
 # known-answer tests of the measurement code
@@ -99,7 +119,7 @@ test: setup
 	$(PYTHON) -m pytest -q
 
 # both configurations: the drawn core alone, then the whole amplifier
-signoff: setup coils layout
+signoff: setup $(COILS) layout
 	signoff run signoff/lna_core.toml
 	signoff run $(CONFIG)
 

@@ -7,6 +7,7 @@ section II-B and Fig. 3. Run as a script it writes netlist/coils.sp and prints
 each coil's Q at 5.25 GHz with one end grounded."""
 
 import argparse
+import os
 import math
 import sys
 from dataclasses import dataclass
@@ -90,7 +91,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="netlist/coils.sp")
     args = parser.parse_args(argv)
-    Path(args.out).write_text(netlist())
+    # written beside and renamed, so that a reader never sees half a file
+    out = Path(args.out)
+    partial = out.with_name(f".{out.name}.{os.getpid()}")
+    partial.write_text(netlist())
+    os.replace(partial, out)
     for name, l_nh in COILS.items():
         coil = PiCoil(l_nh)
         print(f"{name}: L = {l_nh:g} nH, Rs = {coil.rs_ohm:.3f} ohm, Rsub = {coil.rsub_ohm:.3f} ohm, "
