@@ -26,8 +26,10 @@ rload rfout 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(rfout) v(xdut.drain) v(xdut.xcore.mid) v(xdut.src)
+save v(rfout) v(xdut.drain) v(xdut.xcore.mid) v(xdut.src) l.xdut.lw_dr#branch
 tran 4p 78n 0 4p
-wrdata p1db.txt v(rfout) v(xdut.drain) v(xdut.xcore.mid) v(xdut.src)
+* the drain line's current, from the core's drain port to Ld
+let i_drain_line = -l.xdut.lw_dr#branch
+wrdata p1db.txt v(rfout) v(xdut.drain) v(xdut.xcore.mid) v(xdut.src) i_drain_line
 .endc
 .end

@@ -480,6 +480,23 @@ def electrical_text(run, mismatch, limits, benches_available):
     ])
 
 
+def zin_text(run, touchstone):
+    """Input impedance at rfin, with port 2 in 50 ohm and the 50 fF beside it."""
+    rows = []
+    for corner in CORNERS:
+        freq, s = touchstone[corner]
+        centre = int(np.argmin(abs(freq - F0_HZ)))
+        if abs(freq[centre] - F0_HZ) > 1.0:
+            raise MeasurementError(f"sparams at {corner}: no point at {F0_HZ / 1e9:g} GHz")
+        band = (freq >= BAND_HZ[0] - 1.0) & (freq <= BAND_HZ[1] + 1.0)
+        z = sparams.R0_OHM * (1 + s[:, 0, 0]) / (1 - s[:, 0, 0])
+        rows.append([corner, f"{z[centre].real:.1f} {'+' if z[centre].imag >= 0 else '-'} "
+                     f"j{abs(z[centre].imag):.1f}", f"{z[band].real.min():.1f} to {z[band].real.max():.1f}",
+                     f"{z[band].imag.min():.1f} to {z[band].imag.max():.1f}"])
+    header = ["Corner", "Zin at 5.25 GHz (ohm)", "Re Zin over the band (ohm)", "Im Zin over the band (ohm)"]
+    return markdown(header, rows) + "\n\n" + run_line(run, ["sparams"], CORNERS)
+
+
 def stability_text(run):
     rows = []
     for corner in CORNERS:
@@ -613,6 +630,52 @@ def layout_text(report, command):
     ]
     return (markdown(["Item", "Result"], rows)
             + f"\n\nFrom {CORE_REPORT} of `{command}` (signoff {report['version']}).")
+
+
+CORE_GDS = "build/gds/lna_core.gds"
+# the p1db bench's level for the drain line's RF current
+LINE_LEVEL_DBM = -22
+
+
+def currents_text(run, gds=CORE_GDS):
+    """The current-density measure of layout/rules.py on the core's paths, and the
+    drain line's current at -22 dBm from the p1db bench."""
+    from layout import em, rules
+    layout, cell = rules.load(ROOT / gds, "lna_core")
+    paths = em.TABLES["lna_core"]
+    rows = em.measure(layout, cell, paths)
+    levels = ["Cont"] + [level[0] for level in em.LEVELS]
+    table = []
+    for path in paths:
+        mine = [row for row in rows if row.path == path.name]
+        cells = []
+        for level in levels:
+            found = [row for row in mine if row.item == level]
+            cells.append(f"{found[0].cuts} ({found[0].use:.2f})" if found else "")
+        lines = [row for row in mine if row.width_um]
+        narrow = min(lines, key=lambda row: row.width_um)
+        worst = max(mine, key=lambda row: row.use)
+        table.append([path.name, path.about, f"{path.current_ma:.3f}", *cells,
+                      f"{narrow.width_um:.2f} {narrow.item} ({narrow.use:.2f})",
+                      f"{worst.item}: {worst.carried_ma:.3f} of {worst.limit_ma:.3f} mA",
+                      f"{worst.use:.2f}"])
+    misses = sum(not row.ok for row in rows)
+    header = ["Path", "From, to", "Current (mA)", "Contacts", *levels[1:], "Narrowest (um)",
+              "Most loaded", "Use of the limit"]
+    line_rows = []
+    for corner in CORNERS:
+        figures = read_printed(run.bench_dir("p1db", corner) / "post.log")
+        line_rows.append([corner, f"{figures['drain_line_dc_ma']:.2f}", f"{figures['drain_line_rf_rms_ma']:.2f}",
+                          f"{figures['drain_line_rms_ma']:.2f}"])
+    return "\n\n".join([
+        markdown(header, table),
+        f"From `python3 layout/rules.py {gds} --cell lna_core --currents lna_core` ({misses} of "
+        f"{len(rows)} items above {em.DERATE:g} of the limit), on the GDS that `make layout` draws.",
+        f"The drain line's current with {LINE_LEVEL_DBM} dBm at the input, over that level's 21 cycles "
+        "(p1db bench, not gated):",
+        markdown(["Corner", "DC (mA)", "RF, RMS (mA)", "Total, RMS (mA)"], line_rows),
+        run_line(run, ["p1db"], CORNERS),
+    ])
 
 
 def model_text(run, benches_available):
@@ -767,9 +830,11 @@ def build(run_benches=True):
         "p1db": p1db_text(long, sweeps, long_limit),
         "iip3": iip3_text(corners, available),
         "stability": stability_text(corners),
+        "zin": zin_text(corners, touchstone),
         "powerdown": powerdown_text(corners, hot),
         "iref": iref_table,
         "layout": layout_text(report, shown_core),
+        "currents": currents_text(corners),
         "model": model_text(corners, available),
         "pending": pending_text(),
     }

@@ -4,7 +4,9 @@
 """Gain at each input level of benches/p1db.sp from whole-cycle DFTs, and the
 input level at which it has fallen 1 dB below the gain at the lowest level.
 Device stress at the top level: the largest Vds of M1 (mid - src) and of M2
-(drain - mid), and the largest drain voltage, over the last level's window."""
+(drain - mid), and the largest drain voltage, over the last level's window.
+The drain line's current at -22 dBm: its mean, its RMS, and the RMS of its RF
+part, over that level's window."""
 
 import sys
 
@@ -21,7 +23,7 @@ STEP_S = 4e-12
 LEVEL_FOR_SWING_DBM = -22.0
 
 # nets as the bench saves them
-COLUMNS = ["v(rfout)", "v(xdut.drain)", "v(xdut.xcore.mid)", "v(xdut.src)"]
+COLUMNS = ["v(rfout)", "v(xdut.drain)", "v(xdut.xcore.mid)", "v(xdut.src)", "i_drain_line"]
 
 
 def source_amplitude(level_dbm, r_source=R0_OHM):
@@ -66,7 +68,18 @@ def stress(time, drain, mid, src, start, stop):
     }
 
 
-def figures(time, out, drain, mid, src):
+def line_current(time, current, start, stop):
+    """Mean, RMS and RMS of the RF part of a current over [start, stop], in mA."""
+    inside = window(time, start, stop, STEP_S)
+    t, i = time[inside], current[inside]
+    span = t[-1] - t[0]
+    mean = np.trapezoid(i, t) / span
+    rms = np.sqrt(np.trapezoid(i * i, t) / span)
+    rf = np.sqrt(max(rms * rms - mean * mean, 0.0))
+    return {"drain_line_dc_ma": mean * 1e3, "drain_line_rms_ma": rms * 1e3, "drain_line_rf_rms_ma": rf * 1e3}
+
+
+def figures(time, out, drain, mid, src, line):
     windows = level_windows()
     gains = [transducer_gain_db(tone_amplitude(time, out, start, stop, STEP_S), level)
              for level, (start, stop) in zip(LEVELS_DBM, windows)]
@@ -79,6 +92,7 @@ def figures(time, out, drain, mid, src):
         "drain_pk_v": tone_amplitude(time, drain, *swing_window, STEP_S),
         "m2_vds_min_v": float(np.min(drain - mid)),
     }
+    result.update(line_current(time, line, *swing_window))
     result.update(stress(time, drain, mid, src, *windows[-1]))
     return result, compressed
 

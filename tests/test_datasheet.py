@@ -215,3 +215,71 @@ def test_source_value(tmp_path):
     deck.write_text("* run\nvsup vdd 0 1.2\n")
     with pytest.raises(MeasurementError):
         datasheet.source_value(deck, "iref")
+
+
+class FakeRun:
+    """A run whose bench folders are given, for the table writers."""
+
+    name = "corners"
+
+    def __init__(self, folders):
+        self.folders = folders
+
+    def bench_dir(self, bench, corner):
+        return self.folders[corner]
+
+    def shown(self):
+        return "signoff sim nokit"
+
+
+def touchstone_of(s11_at_f0, s11_elsewhere=0.0):
+    freq = np.linspace(5.0e9, 5.5e9, 51)
+    s = np.zeros((freq.size, 2, 2), dtype=complex)
+    s[:, 0, 0] = s11_elsewhere
+    s[np.argmin(abs(freq - F0_HZ)), 0, 0] = s11_at_f0
+    return freq, s
+
+
+# input impedance from S11: 1/3 is 100 ohm, -1/3 is 25 ohm, j is a pure reactance
+@pytest.mark.parametrize("s11, cell", [(1 / 3, "100.0 + j0.0"), (-1 / 3, "25.0 + j0.0"), (1j, "0.0 + j50.0"),
+                                       (-1j, "0.0 - j50.0")])
+def test_zin_known_answers(monkeypatch, s11, cell):
+    monkeypatch.setattr(datasheet, "run_line", lambda *args: "run")
+    text = datasheet.zin_text(None, {corner: touchstone_of(s11) for corner in datasheet.CORNERS})
+    rows = [line for line in text.splitlines() if line.startswith("| tt |")]
+    assert rows[0].split(" | ")[1] == cell
+    assert rows[0].split(" | ")[2] == f"{min(50.0, complex(50 * (1 + s11) / (1 - s11)).real):.1f} to " \
+                                      f"{max(50.0, complex(50 * (1 + s11) / (1 - s11)).real):.1f}"
+
+
+def test_zin_without_the_centre_point_fails():
+    freq = np.linspace(5.0e9, 5.5e9, 50)
+    data = (freq, np.zeros((freq.size, 2, 2), dtype=complex))
+    with pytest.raises(MeasurementError, match="no point"):
+        datasheet.zin_text(None, {corner: data for corner in datasheet.CORNERS})
+
+
+# the current table: a fresh layout, drain line figures from each corner's post.log
+def test_currents_table(tmp_path, monkeypatch):
+    import subprocess
+    import sys
+    gds = tmp_path / "lna_core.gds"
+    drawn = subprocess.run([sys.executable, str(datasheet.ROOT / "layout" / "lna_core.py"), "--out", str(gds)],
+                           capture_output=True, text=True, timeout=120)
+    assert drawn.returncode == 0, drawn.stderr
+    folders = {}
+    for number, corner in enumerate(datasheet.CORNERS):
+        folders[corner] = tmp_path / corner
+        folders[corner].mkdir()
+        (folders[corner] / "post.log").write_text(
+            f"drain_line_dc_ma = {6 + number}\ndrain_line_rf_rms_ma = 4.5\ndrain_line_rms_ma = 7.25\n")
+    monkeypatch.setattr(datasheet, "run_line", lambda *args: "run")
+    text = datasheet.currents_text(FakeRun(folders), gds=str(gds))
+    rows = {line.split(" | ")[0].strip("| "): line.split(" | ") for line in text.splitlines()
+            if line.startswith("| ") and not line.startswith("| Path") and not line.startswith("| Corner")}
+    assert set(rows) >= {"vdd", "vddc", "drain", "mid", "src", "iref", "mbs", "vss", "tt", "ff_cold"}
+    # the drain's via levels: three cuts a strip, one TopVia1
+    assert rows["drain"][2] == "7.950"
+    assert rows["drain"][4].startswith("3 (") and rows["drain"][8].startswith("1 (")
+    assert "(0 of " in text
+    assert rows["ff_cold"][1:] == ["9.00", "4.50", "7.25 |"]

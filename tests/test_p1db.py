@@ -13,7 +13,7 @@ from lna.data import MeasurementError
 
 LEVELS = np.arange(-30, -17, 1.0)
 OMEGA = 2 * math.pi * 5.25e9
-NAMES = ["time", "v(rfout)", "v(xdut.drain)", "v(xdut.xcore.mid)", "v(xdut.src)"]
+NAMES = ["time", "v(rfout)", "v(xdut.drain)", "v(xdut.xcore.mid)", "v(xdut.src)", "i_drain_line"]
 # available power to EMF to output: G = 20 log10(Av) + 6.0206
 MATCH_DB = 10 * math.log10(4.0)
 
@@ -135,7 +135,9 @@ def test_bad_sweep_fails(levels, gains):
 
 
 def stepped_waveform(gains_db, step=4e-12):
-    """Output, drain, mid and src of the stepped bench for known gains per level."""
+    """Output, drain, mid, src and the drain line's current for known gains per level.
+
+    The line carries 6 mA and a tone of 4 mA at -22 dBm, in step with the input."""
     time = even_grid(78e-9, step)
     emf = p1db.source_amplitude(LEVELS)
     output = emf * 10 ** ((np.asarray(gains_db) - MATCH_DB) / 20)
@@ -152,7 +154,8 @@ def stepped_waveform(gains_db, step=4e-12):
     drain_node = 1.1 - drain_envelope * np.sin(OMEGA * time)
     mid_node = 0.4 - 0.05 * np.sin(OMEGA * time)
     src_node = np.full(time.size, 0.05)
-    return time, out, drain_node, mid_node, src_node
+    line = 6e-3 + 4e-3 * drain_envelope / 0.2 * np.sin(OMEGA * time + 0.7)
+    return time, out, drain_node, mid_node, src_node, line
 
 
 def write_stepped(path, gains_db, step=4e-12):
@@ -162,8 +165,8 @@ def write_stepped(path, gains_db, step=4e-12):
 
 # figures on the stepped waveform
 def test_figures_of_stepped_waveform():
-    time, out, drain, mid, src = stepped_waveform(knee_gains())
-    result, compressed = p1db.figures(time, out, drain, mid, src)
+    time, out, drain, mid, src, line = stepped_waveform(knee_gains())
+    result, compressed = p1db.figures(time, out, drain, mid, src, line)
     assert compressed is True
     assert result["ip1db_dbm"] == pytest.approx(-21.4, abs=0.01)
     assert result["gain_low_db"] == pytest.approx(14.0, abs=0.02)
@@ -175,6 +178,21 @@ def test_figures_of_stepped_waveform():
     assert result["m1_vds_max_v"] == pytest.approx(0.40, abs=1e-6)
     assert result["drain_max_v"] == pytest.approx(1.1 + 0.2 * 10 ** (4 / 20), abs=1e-6)
     assert result["m2_vds_max_v"] == pytest.approx(0.65 + 0.2 * 10 ** (4 / 20), abs=1e-6)
+    # the drain line at -22 dBm: 6 mA with 4 mA peak, 1 dB more at -21 dBm
+    assert result["drain_line_dc_ma"] == pytest.approx(6.0, abs=1e-3)
+    assert result["drain_line_rf_rms_ma"] == pytest.approx(4 / math.sqrt(2), rel=2e-3)
+    assert result["drain_line_rms_ma"] == pytest.approx(math.sqrt(36 + 8), rel=2e-3)
+
+
+# the drain line's current over a window, both signs of its mean
+@pytest.mark.parametrize("mean", [5e-3, -5e-3])
+def test_line_current_known_answer(mean):
+    time = even_grid(78e-9, 4e-12)
+    current = mean + 3e-3 * np.sin(OMEGA * time) + 1e-3 * np.sin(2 * OMEGA * time)
+    result = p1db.line_current(time, current, 50e-9, 50e-9 + 21 / 5.25e9)
+    assert result["drain_line_dc_ma"] == pytest.approx(mean * 1e3, abs=1e-3)
+    assert result["drain_line_rf_rms_ma"] == pytest.approx(math.sqrt(10 / 2), rel=1e-3)
+    assert result["drain_line_rms_ma"] == pytest.approx(math.sqrt(25 + 10 / 2), rel=1e-3)
 
 
 def spikes(order):
@@ -214,9 +232,9 @@ def test_stress_known_peaks(order):
 
 # stress on a file through main
 def test_main_prints_stress(tmp_path, capsys):
-    time, out, *_ = stepped_waveform(knee_gains())
+    time, out, *_, line = stepped_waveform(knee_gains())
     _, drain, mid, src = spikes("high_last")
-    path = write_wrdata(tmp_path / "p1db.txt", NAMES, time, [out, drain, mid, src])
+    path = write_wrdata(tmp_path / "p1db.txt", NAMES, time, [out, drain, mid, src, line])
     assert p1db.main([str(path)]) == 0
     printed = figures_printed(capsys.readouterr().out)
     assert printed["drain_max_v"] == pytest.approx(1.4, abs=1e-6)
@@ -272,11 +290,11 @@ def test_main_coarse_grid_fails(tmp_path):
 
 # one sample dropped
 def test_gap_in_window_fails():
-    time, out, drain, mid, src = stepped_waveform(knee_gains())
+    time, out, drain, mid, src, line = stepped_waveform(knee_gains())
     keep = np.ones(time.size, dtype=bool)
     keep[int(round(40e-9 / 4e-12))] = False
     with pytest.raises(MeasurementError, match="step"):
-        p1db.figures(time[keep], out[keep], drain[keep], mid[keep], src[keep])
+        p1db.figures(time[keep], out[keep], drain[keep], mid[keep], src[keep], line[keep])
 
 
 # truncated at a row boundary
