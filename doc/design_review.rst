@@ -1,12 +1,13 @@
 gigacascode-lna: design review table
 =====================================
 
-The design was reviewed three times: the architecture before any circuit was designed
-(findings R1 to R8), the plan as first built (case 1, output match), and the first cut once it
-had landed (findings F1 to F13). Each table gives the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it now. Unless a row says otherwise, figures
-are from ``signoff run signoff/lna.toml`` on the extracted core with M1 and M2 on the kit's RF
-device model, written per finger; "schematic" marks a run of the schematic.
+The design was reviewed four times: the architecture before any circuit was designed
+(findings R1 to R8), the plan as first built (case 1, output match), the first cut once it had
+landed (findings F1 to F13), and the drawn core with the architecture's revision 3 (D1 to D13,
+A1 to A5). Each table gives the failing case, its severity, the fix or the reason for none, and
+the test or run that covers it now. Unless a row says otherwise, figures are from ``signoff run
+signoff/lna.toml`` on the extracted core with M1 and M2 on the kit's RF device model, written
+per finger; "schematic" marks a run of the schematic.
 
 1. Architecture review
 ----------------------
@@ -124,8 +125,8 @@ plan's revision 2 (F9 to F13).
    * - F2
      - No gate resistance was modelled: 2 to 10 ohm at M1's gate cost 0.09 to 0.47 dB.
      - major
-     - The drawn gate bounded by hand (1.31 ohm); 0.56 ohm beyond the RF model's own is kept
-       in the input loop (rgate in netlist/lna.sp).
+     - The drawn gate bounded by hand (1.78 ohm, its poly contacted at one end, D10 below);
+       0.97 ohm beyond the RF model's own is kept in the input loop (rgate in netlist/lna.sp).
      - design note 8; ``make budget`` prints its share (gate_estimate_f1).
    * - F3
      - The lines between the core and the coils were in neither the extraction nor the coil
@@ -140,8 +141,9 @@ plan's revision 2 (F9 to F13).
      - critical
      - A damped bypass (5.1 pF with 10 ohm of rppd) at M2's gate strap; sparams to 40 GHz
        with the project row mu_min.
-     - design note 10: copies with 0.1, 0.3 and 1 nH at ff_cold and tt keep mu above 1;
-       project row mu_min met at every corner.
+     - design note 10: copies with 0.1, 0.3 and 1 nH beside the bypass at ff_cold and tt keep
+       mu above 1; project row mu_min met at every corner. With the route between the bypass
+       as drawn and the gate, 1 nH fails (D8 below, design note 19).
    * - F5
      - P1dB is met only as the bench's bound, and the cascode leaves saturation at the top
        level.
@@ -198,3 +200,79 @@ plan's revision 2 (F9 to F13).
      - The core carries 6.0 mA (mirror ratio 34); supply power 7.68 mW at tt with the
        reference's branch.
      - function bench: power_mw at tt (row power, at most 9.6 mW).
+
+4. Review of the drawn core and of revision 3
+---------------------------------------------
+
+The following table holds the findings of the review of the drawn core (D1 to D13) and of the
+architecture's revision 3 (A1 to A5) that the current-path work fixes. The others stand open
+in signoff/pending: the ESD protection and the re-centred match (D2, D9, A1 to A3) and the
+behavioural model as a receiver designer would use it (D3 to D7, A4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - M2's drain current ran along one 0.7 um Metal1 and Metal2 bar and rose through one
+       3 x 0.7 um stack: at 7.95 mA (the current measure on that layout), 1.33 mA a cut on Via2 to Via4 (limit 0.4), 2.65 mA a
+       TopVia1 (limit 1.4), 7.0 mA along 0.7 um of Metal2.
+     - critical
+     - A stack of Via1 to TopVia1 on every drain strip into a TopMetal1 bar over the row; every
+       DC path sized for 7.95 mA in the core and 0.242 mA in the bias (ff, 85 C, 1.32 V,
+       reference 240 uA, currents bench, extracted), within 0.8 of each limit.
+     - layout/rules.py's current measure on every path in .ci/run (most loaded item 0.67 of its
+       limit); tests/test_em.py (known answers on both sides of a via and a width limit);
+       tests/test_drain_riser.py (the landed riser as a planted patch fails the measure);
+       design note 18.
+   * - A5
+     - Each of M2's 0.16 um drain strips carried two fingers' current along it: 0.33 mA at
+       7.95 mA against 0.36 mA for a narrow Metal1 line (0.92).
+     - major
+     - The strip's own stack takes the current up along its upper half; the measure holds each
+       strip to the width-dependent limits.
+     - the measure's strip rows: 0.19 mA along a drain strip (0.53), the worst strip 0.24 mA
+       (0.67, Mb's drain); tests/test_em.py (a strip without vias fails, with a column passes).
+   * - D8
+     - 1 nH between the bypass, left on vddc, and M2's gate gives mu 0.94 and K -8.2 near
+       18 GHz at ff_cold; the README claimed 1 nH held.
+     - major
+     - The drawn route estimated from the GDS (0.042 nH, 12.6 ohm); stability shown with twice
+       that, the largest inductance that holds found, the claim corrected.
+     - ``make gateline`` (outside CI, copies of the extracted core, tt and ff_cold): twice the
+       estimate holds (mu above 1 to 40 GHz, K above 4); 0.60 nH holds alone and 0.20 nH with
+       the route's resistance; design note 19; README, section 1.
+   * - D10
+     - The gate-resistance estimate took M1's poly as contacted at both ends: 0.27 ohm for the
+       device where the drawn gate gives 0.74 ohm.
+     - minor
+     - rgate recomputed from the drawn gate, 0.97 ohm; a second poly bar was weighed and not
+       drawn.
+     - design note 8; ``make budget`` prints its share; NF 2.04 dB at tt and 2.57 dB at ss_hot
+       (0.02 dB above the landed figures, noise bench, extracted).
+   * - D11
+     - Re Zin was stated as 50 ohm where the input presents 29.5 + j13.6 ohm at 5.25 GHz; design
+       note 13's table was stale.
+     - minor
+     - The statements corrected; the datasheet's input-impedance table is written by
+       ``make datasheet``; note 13's table rerun.
+     - datasheet, section 4 (Zin at each corner from the sparams bench, extracted); design
+       note 13.
+   * - D12
+     - The powerdown bench set its breakpoints after its first transient had ended, and
+       ngspice dropped them.
+     - minor
+     - The circuit is reset before the breakpoints and the tone transient.
+     - the powerdown bench's log at tt: both breakpoints are met and none is dropped; the figures
+       are unchanged (0.016 uA, 151 ns, 0.42 dB).
+   * - D13
+     - Every make target rewrote netlist/coils.sp, so parallel makes raced on it.
+     - minor
+     - A file rule from lna/coils.py to netlist/coils.sp, and a write through a renamed
+       temporary file; ``make coils`` still writes it anew for CI's comparison.
+     - the Makefile; .ci/run compares the generated file with the committed one.

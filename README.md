@@ -47,27 +47,27 @@ current's tolerance, the layout and the model.
 <!-- table results begin -->
 | Row | Figure | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| s21 | S21, lowest over 5.15 to 5.35 GHz | sparams | at least 12 dB | 15.49 | 14.86 | 14.08 | 16.21 |
-| nf | Noise figure, highest over 5.15 to 5.35 GHz (50 ohm source at 290 K) | noise | at most 4 dB | 2.02 | 1.73 | 2.55 | 1.57 |
-| s11 | S11, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -10.25 | -9.75 | -9.55 | -10.55 |
-| s12 | S12, highest over 5.15 to 5.35 GHz | sparams | at most -30 dB | -38.33 | -40.32 | -37.79 | -39.47 |
-| k | Rollett stability factor K, lowest from 0.1 to 20 GHz | sparams | at least 1 | 5.02 | 5.26 | 5.72 | 4.52 |
+| s21 | S21, lowest over 5.15 to 5.35 GHz | sparams | at least 12 dB | 15.48 | 14.84 | 14.06 | 16.20 |
+| nf | Noise figure, highest over 5.15 to 5.35 GHz (50 ohm source at 290 K) | noise | at most 4 dB | 2.04 | 1.75 | 2.57 | 1.59 |
+| s11 | S11, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -10.26 | -9.75 | -9.56 | -10.55 |
+| s12 | S12, highest over 5.15 to 5.35 GHz | sparams | at most -30 dB | -38.38 | -40.27 | -37.84 | -39.51 |
+| k | Rollett stability factor K, lowest from 0.1 to 20 GHz | sparams | at least 1 | 5.04 | 5.28 | 5.74 | 4.54 |
 | ip1db | Input 1 dB compression at 5.25 GHz | p1db | at least -22 dBm | > -18 (bound) | > -18 (bound) | > -18 (bound) | > -18 (bound) |
 | power | Supply power, idle, from a transient, reference branch included | function | at most 9.6 mW | 7.68 |  |  |  |
-| nf_typical | Noise figure at typical, highest over the band (stretch) | noise | at most 3 dB (stretch) | 2.02 |  |  |  |
-| iip3 | IIP3 from the behavioural model, tones at 5.25 and 5.27 GHz (stretch) | model | at least -10 dBm (stretch) | -0.50 | -2.79 | -2.96 | -0.42 |
+| nf_typical | Noise figure at typical, highest over the band (stretch) | noise | at most 3 dB (stretch) | 2.04 |  |  |  |
+| iip3 | IIP3 from the behavioural model, tones at 5.25 and 5.27 GHz (stretch) | model | at least -10 dBm (stretch) | -0.45 | -2.80 | -2.97 | -0.28 |
 | model_s21 | Model S21 at 5.25 GHz against the transistors, absolute difference | model | at most 0.5 dB | 0.0018 | 0.0015 | 0.0017 | 0.0014 |
-| function_typical | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, typical corner | function | at least 12 dB | 15.61 |  |  |  |
-| function | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, every corner | function | at least 12 dB | 15.61 | 15.06 | 14.29 | 16.27 |
-| s21_mismatch | S21 over the band, 10 fixed-seed mismatch samples at typical | sparams | at least 12 dB | 15.27 to 15.63 (10 samples) |  |  |  |
-| nf_mismatch | Noise figure over the band, 10 fixed-seed mismatch samples at typical | noise | at most 4 dB | 2.01 to 2.05 (10 samples) |  |  |  |
-| s22 | S22, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -13.00 | -9.35 | -9.72 | -9.35 |
-| noise_match | NF with a 50 ohm source above the least NF over source impedance at 5.25 GHz | sourcepull | at most 0.2 dB | 0.03 | 0.04 | 0.04 | 0.03 |
+| function_typical | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, typical corner | function | at least 12 dB | 15.59 |  |  |  |
+| function | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, every corner | function | at least 12 dB | 15.59 | 15.05 | 14.28 | 16.26 |
+| s21_mismatch | S21 over the band, 10 fixed-seed mismatch samples at typical | sparams | at least 12 dB | 15.26 to 15.62 (10 samples) |  |  |  |
+| nf_mismatch | Noise figure over the band, 10 fixed-seed mismatch samples at typical | noise | at most 4 dB | 2.02 to 2.07 (10 samples) |  |  |  |
+| s22 | S22, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -12.90 | -9.30 | -9.67 | -9.33 |
+| noise_match | NF with a 50 ohm source above the least NF over source impedance at 5.25 GHz | sourcepull | at most 0.2 dB | 0.03 | 0.03 | 0.04 | 0.02 |
 | mu_min | Edwards-Sinsky stability factor mu, lowest from 0.1 to 40 GHz | sparams | at least 1 | 1.00003 | 1.00004 | 1.00004 | 1.00002 |
 | pd_current | Supply current with pd high, VDD pin and reference branch, from a transient once settled | powerdown | at most 1 uA | 0.016 |  |  |  |
 | wake | Wake-up from pd falling until the core current stays within the change worth 0.5 dB of gain | powerdown | at most 1000 ns | 151 | 166 | 157 | 126 |
-| wake_gain | Tone gain while on less the tone gain at the wake-up time | powerdown | at most 0.5 dB | 0.42 | 0.47 | 0.49 | 0.41 |
-| model_gain | S21 of the behavioural model at 5.25 GHz, its parameters fitted to the extracted core at the same corner | model | at least 12 dB | 15.76 | 15.27 | 14.49 | 16.36 |
+| wake_gain | Tone gain while on less the tone gain at the wake-up time | powerdown | at most 0.5 dB | 0.42 | 0.47 | 0.48 | 0.42 |
+| model_gain | S21 of the behavioural model at 5.25 GHz, its parameters fitted to the extracted core at the same corner | model | at least 12 dB | 15.74 | 15.25 | 14.48 | 16.35 |
 
 Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (sparams, noise, p1db, function, sourcepull, powerdown, model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 
@@ -80,10 +80,16 @@ The input device M1 is 68 fingers of 2.4 um at 0.13 um and carries 6.0 mA at tt 
 bench's operating point, extracted), set by the replica Mb (two of the same fingers) from the
 200 uA reference. The supply draws 6.40 mA in all
 at tt, the reference's own branch included (function bench, extracted). Lg and Ls with M1's Cgs
-and Cex resonate at 5.25 GHz, and Re Zin = gm Ls / (Cgs + Cex) is 50 ohm. The cascode M2 has its
-gate on the decoupled vddc, with a bypass damped by its series rppd at the gate strap, so that
-the strap's inductance cannot make the output resistance negative (mu stays above 1 up to
-40 GHz, also with 1 nH of strap in a copy of the netlist, design note 10). The drain tank Ld
+and Cex resonate near 5.25 GHz, and Ls sets the real part of the input impedance. With the coils'
+losses the input is not matched exactly: at 5.25 GHz it presents 29.5 + j13.5 ohm at tt (28 to
+31 ohm of real part over the band), which holds S11 at -10.3 dB (sparams bench, tt, extracted;
+datasheet, section 4). The cascode M2 has its gate on the decoupled vddc, with a bypass of Cg2 and
+a series rppd on vddc. The drawn route from that bypass to M2's gate fingers is estimated at
+0.042 nH and 12.6 ohm, neither of which the extraction holds. In copies of the extracted core
+with twice that inductance between the bypass and the gate, with or without the resistance, mu
+stays above 1 up to 40 GHz and K above 4 at tt and ff_cold. 1 nH there fails (mu 0.94 at
+ff_cold); the largest inductance that holds is 0.60 nH alone, or 0.20 nH with the route's
+resistance in series (`make gateline`, outside CI, design note 19). The drain tank Ld
 with the tapped pair C1 (275 fF) and C2 (310 fF) matches Ld's parallel resistance to the 50 ohm
 port. The supply reaches vddc through the bond wire and the damping resistor Rd, which holds the
 bond wire's resonance with the 22 pF of Cdec near a Q of 1.
@@ -96,10 +102,10 @@ switches off too. With pd high the supply draws 0.016 uA at tt and 0.37 uA at fa
 extracted; datasheet, section 9).
 
 The p1db bench steps the input from -30 to -18 dBm, and the gain never fell by 1 dB at any corner
-(at -18 dBm it is 0.58 dB down at tt), so that row is met only as the bound -18 dBm. A longer
-sweep to -6 dBm, outside CI, puts the input P1dB at -15.7 to -17.4 dBm (datasheet, section 7).
-Ten fixed-seed mismatch samples at tt give S21 from 15.27 to 15.63 dB and NF from 2.01 to
-2.05 dB (sparams and noise benches, extracted). The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, passives
+(at -18 dBm it is 0.57 dB down at tt), so that row is met only as the bound -18 dBm. A longer
+sweep to -6 dBm, outside CI, puts the input P1dB at -15.6 to -17.3 dBm (datasheet, section 7).
+Ten fixed-seed mismatch samples at tt give S21 from 15.26 to 15.62 dB and NF from 2.02 to
+2.07 dB (sparams and noise benches, extracted). The crossings of the ranges (slow and cold at 1.32 V, fast and hot at 1.08 V, passives
 against transistors both ways) and thirty mismatch samples are in the review record
 (doc/review.md).
 
@@ -126,13 +132,18 @@ connects in, Ls connects src, and Ld connects drain and vddc.
 
 ## 3. Layout
 
-The core (lna_core, 221.6 x 134.3 um) is drawn by layout/lna_core.py with the kit's PCells. It
+The core (lna_core, 221.6 x 138.8 um) is drawn by layout/lna_core.py with the kit's PCells. It
 passes the kit's DRC with no error and matches its schematic in LVS (`signoff run
-signoff/lna_core.toml`, which also holds the S21 row on the extracted core: 14.08 dB at ss_hot,
-the worst corner). layout/rules.py measures two kit rules that the kit's deck misses, LU.b and
-the wide-metal spacings, and finds no violation. The three Cdec plates form the top row; Cin, the
-transistor rows with the tap above them, the power-down switches and inverter, Cg2 with its
-damping resistor, and Cb form the bottom row.
+signoff/lna_core.toml`, which also holds the S21 row on the extracted core). layout/rules.py
+measures two kit rules that the kit's deck misses, LU.b and the wide-metal spacings, and finds
+no violation. It also measures the DC current density of every path of the core (vdd, vddc,
+drain, mid, src, iref and the bias) at the highest currents over the corners and crossings with
+the reference 20 % high, 7.95 mA in the core and 0.242 mA in the bias, against the SG13G2 Process
+Specification, section 2.15: every contact, via array, finger strip and line stays within 0.8
+of its limit (the most loaded, Mb's gate bar, at 0.67; datasheet, section 11). Each of M2's drain
+strips rises on its own stack into a TopMetal1 bar over the row. The three Cdec plates form the
+top row, with Rd and the vdd port above them; Cin, the transistor rows with the tap above them,
+the power-down switches and inverter, Cg2 with its damping resistor, and Cb form the bottom row.
 
 ![layout of lna_core](doc/lna_core_layout.png)
 
@@ -173,6 +184,8 @@ make powerdown CORNER=tt                      # supply current with pd high, wak
 make model CORNER=ss_hot                      # the model's fitted parameters, S21 error, IIP3
 make iip3                                     # the model's IIP3 beside a transistor two-tone, tt
 make datasheet                                # doc/datasheet.md's tables and plots, README's table
+make currents                                 # highest DC currents of the core's paths, reference 20 % high
+make gateline                                 # M2's gate line: inductance from the layout, mu and K with it
 make coils                                    # netlist/coils.sp from lna/coils.py
 make pex                                      # build/extracted/lna_core.spice
 ```
@@ -186,9 +199,10 @@ make pex                                      # build/extracted/lna_core.spice
 | netlist/coils.sp | Pi models of Lg, Ls and Ld, generated by lna/coils.py |
 | model/lna.va | the behavioural model, Verilog-A for OpenVAF |
 | layout/lna_core.py | the core's layout, drawn with the kit's PCells |
-| layout/rules.py | own measure of LU.b and the wide-metal spacings on the GDS |
+| layout/rules.py | own measure of LU.b, the wide-metal spacings and (with --currents) the current density on the GDS |
+| layout/em.py | the current-density measure and the core's paths with their currents |
 | benches/ | plain ngspice decks, one a bench, their shared includes and the configurations run outside CI |
-| lna/ | measurement code: coils, S-parameters, NF, noise parameters, P1dB, power-up, power-down, noise budget, supply, the model's fit, the datasheet |
+| lna/ | measurement code: coils, S-parameters, NF, noise parameters, P1dB, power-up, power-down, noise budget, supply, the model's fit, the gate-line study, the datasheet |
 | tests/ | known-answer tests of lna/ and layout/rules.py; tests/faults/ holds the planted faults |
 | signoff/ | sign-off configurations, the locked limits and the open items |
 | doc/ | datasheet, design review table, review record, design notes, plots and the layout picture |
@@ -196,7 +210,9 @@ make pex                                      # build/extracted/lna_core.spice
 ## 6. Open items
 
 The open items, with their reasons, are listed in signoff/pending: the planted fault ld_on_vdd,
-which the extracted core's gain margin no longer lets fail a row, and the kit's DRC deck's two
-gaps, which stand there as a tool item with layout/rules.py in their place. The planted faults
-coils_swapped and rgate_decimal (a slip in the input loop that moves the model's S21 below
-12 dB at ss_hot) and src_via4_dropped (a layout slip) are caught.
+which the extracted core's gain margin no longer lets fail a row, the kit's DRC deck's two gaps,
+which stand there as a tool item with layout/rules.py in their place, and two groups of review
+findings not yet fixed, the ESD protection with the re-centred match and the behavioural model's
+fidelity. The planted faults coils_swapped and rgate_decimal (a slip in the input loop that moves
+the model's S21 below 12 dB at ss_hot) and src_via4_dropped (a layout slip) are caught; the
+planted drain riser (tests/faults/drain_riser.patch) fails the current measure in the tests.

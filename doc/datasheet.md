@@ -11,8 +11,10 @@ The amplifier is an inductively degenerated common-source stage under a cascode,
 MOS. The input device M1 is 68 fingers of 2.4 um at 0.13 um, and the cascode M2 is 48 such
 fingers. A cap_cmim (Cex) across M1's gate and source sets the input Q, so that the noise match
 and the 50 ohm power match fall together. The gate coil Lg and the source coil Ls resonate with
-M1's gate capacitance and Cex at 5.25 GHz, and Ls sets the real part of the input impedance to
-50 ohm.
+M1's gate capacitance and Cex near 5.25 GHz, and Ls sets the real part of the input impedance.
+With the coils' losses and substrate branches the input is not matched exactly: it presents
+about 30 ohm with a small inductive part at 5.25 GHz (section 4), which holds S11 below -9.5 dB
+over the band at every corner.
 
 The drain tank Ld with the tapped pair C1 and C2 matches Ld's parallel loss resistance to the
 50 ohm output port, which has the mixer's 50 fF beside it. M2's gate sits on the decoupled
@@ -97,13 +99,13 @@ folder under build/datasheet.
 <!-- table runs begin -->
 | Run | Time (s) |
 |---|---|
-| `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` | 683 |
-| `signoff sim benches/datasheet.toml sparams noise --corner tt --samples 10 -j 2 --out build/datasheet/mismatch` | 47 |
-| `signoff sim benches/datasheet.toml p1db_long --corner tt,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet/p1db_long` | 572 |
-| `signoff sim benches/datasheet.toml sparams_iref --corner ss_hot_iref160,ss_hot_iref240 --samples 0 -j 2 --out build/datasheet/iref` | 26 |
-| `signoff sim benches/datasheet.toml powerdown --corner ff_hot_hv --samples 0 -j 2 --out build/datasheet/powerdown_hot` | 80 |
-| `signoff sim signoff/lna.toml budget --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/budget --schematic` | 1 |
-| `signoff run signoff/lna_core.toml` | 23 |
+| `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` | 894 |
+| `signoff sim benches/datasheet.toml sparams noise --corner tt --samples 10 -j 2 --out build/datasheet/mismatch` | 75 |
+| `signoff sim benches/datasheet.toml p1db_long --corner tt,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet/p1db_long` | 763 |
+| `signoff sim benches/datasheet.toml sparams_iref --corner ss_hot_iref160,ss_hot_iref240 --samples 0 -j 2 --out build/datasheet/iref` | 18 |
+| `signoff sim benches/datasheet.toml powerdown --corner ff_hot_hv --samples 0 -j 2 --out build/datasheet/powerdown_hot` | 119 |
+| `signoff sim signoff/lna.toml budget --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/budget --schematic` | 2 |
+| `signoff run signoff/lna_core.toml -j 2` | 40 |
 <!-- table runs end -->
 
 The following table gives every row of the sign-off configuration with its limit and its figure
@@ -113,27 +115,27 @@ names fewer corners is stated there only. The mismatch rows give the range over 
 <!-- table electrical begin -->
 | Row | Figure | Bench | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| s21 | S21, lowest over 5.15 to 5.35 GHz | sparams | at least 12 dB | 15.49 | 14.86 | 14.08 | 16.21 |
-| nf | Noise figure, highest over 5.15 to 5.35 GHz (50 ohm source at 290 K) | noise | at most 4 dB | 2.02 | 1.73 | 2.55 | 1.57 |
-| s11 | S11, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -10.25 | -9.75 | -9.55 | -10.55 |
-| s12 | S12, highest over 5.15 to 5.35 GHz | sparams | at most -30 dB | -38.33 | -40.32 | -37.79 | -39.47 |
-| k | Rollett stability factor K, lowest from 0.1 to 20 GHz | sparams | at least 1 | 5.02 | 5.26 | 5.72 | 4.52 |
+| s21 | S21, lowest over 5.15 to 5.35 GHz | sparams | at least 12 dB | 15.48 | 14.84 | 14.06 | 16.20 |
+| nf | Noise figure, highest over 5.15 to 5.35 GHz (50 ohm source at 290 K) | noise | at most 4 dB | 2.04 | 1.75 | 2.57 | 1.59 |
+| s11 | S11, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -10.26 | -9.75 | -9.56 | -10.55 |
+| s12 | S12, highest over 5.15 to 5.35 GHz | sparams | at most -30 dB | -38.38 | -40.27 | -37.84 | -39.51 |
+| k | Rollett stability factor K, lowest from 0.1 to 20 GHz | sparams | at least 1 | 5.04 | 5.28 | 5.74 | 4.54 |
 | ip1db | Input 1 dB compression at 5.25 GHz | p1db | at least -22 dBm | > -18 (bound) | > -18 (bound) | > -18 (bound) | > -18 (bound) |
 | power | Supply power, idle, from a transient, reference branch included | function | at most 9.6 mW | 7.68 |  |  |  |
-| nf_typical | Noise figure at typical, highest over the band (stretch) | noise | at most 3 dB (stretch) | 2.02 |  |  |  |
-| iip3 | IIP3 from the behavioural model, tones at 5.25 and 5.27 GHz (stretch) | model | at least -10 dBm (stretch) | -0.50 | -2.79 | -2.96 | -0.42 |
+| nf_typical | Noise figure at typical, highest over the band (stretch) | noise | at most 3 dB (stretch) | 2.04 |  |  |  |
+| iip3 | IIP3 from the behavioural model, tones at 5.25 and 5.27 GHz (stretch) | model | at least -10 dBm (stretch) | -0.45 | -2.80 | -2.97 | -0.28 |
 | model_s21 | Model S21 at 5.25 GHz against the transistors, absolute difference | model | at most 0.5 dB | 0.0018 | 0.0015 | 0.0017 | 0.0014 |
-| function_typical | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, typical corner | function | at least 12 dB | 15.61 |  |  |  |
-| function | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, every corner | function | at least 12 dB | 15.61 | 15.06 | 14.29 | 16.27 |
-| s21_mismatch | S21 over the band, 10 fixed-seed mismatch samples at typical | sparams | at least 12 dB | 15.27 to 15.63 (10 samples) |  |  |  |
-| nf_mismatch | Noise figure over the band, 10 fixed-seed mismatch samples at typical | noise | at most 4 dB | 2.01 to 2.05 (10 samples) |  |  |  |
-| s22 | S22, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -13.00 | -9.35 | -9.72 | -9.35 |
-| noise_match | NF with a 50 ohm source above the least NF over source impedance at 5.25 GHz | sourcepull | at most 0.2 dB | 0.03 | 0.04 | 0.04 | 0.03 |
+| function_typical | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, typical corner | function | at least 12 dB | 15.59 |  |  |  |
+| function | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, every corner | function | at least 12 dB | 15.59 | 15.05 | 14.28 | 16.26 |
+| s21_mismatch | S21 over the band, 10 fixed-seed mismatch samples at typical | sparams | at least 12 dB | 15.26 to 15.62 (10 samples) |  |  |  |
+| nf_mismatch | Noise figure over the band, 10 fixed-seed mismatch samples at typical | noise | at most 4 dB | 2.02 to 2.07 (10 samples) |  |  |  |
+| s22 | S22, highest over 5.15 to 5.35 GHz | sparams | at most -8 dB | -12.90 | -9.30 | -9.67 | -9.33 |
+| noise_match | NF with a 50 ohm source above the least NF over source impedance at 5.25 GHz | sourcepull | at most 0.2 dB | 0.03 | 0.03 | 0.04 | 0.02 |
 | mu_min | Edwards-Sinsky stability factor mu, lowest from 0.1 to 40 GHz | sparams | at least 1 | 1.00003 | 1.00004 | 1.00004 | 1.00002 |
 | pd_current | Supply current with pd high, VDD pin and reference branch, from a transient once settled | powerdown | at most 1 uA | 0.016 |  |  |  |
 | wake | Wake-up from pd falling until the core current stays within the change worth 0.5 dB of gain | powerdown | at most 1000 ns | 151 | 166 | 157 | 126 |
-| wake_gain | Tone gain while on less the tone gain at the wake-up time | powerdown | at most 0.5 dB | 0.42 | 0.47 | 0.49 | 0.41 |
-| model_gain | S21 of the behavioural model at 5.25 GHz, its parameters fitted to the extracted core at the same corner | model | at least 12 dB | 15.76 | 15.27 | 14.49 | 16.36 |
+| wake_gain | Tone gain while on less the tone gain at the wake-up time | powerdown | at most 0.5 dB | 0.42 | 0.47 | 0.48 | 0.42 |
+| model_gain | S21 of the behavioural model at 5.25 GHz, its parameters fitted to the extracted core at the same corner | model | at least 12 dB | 15.74 | 15.25 | 14.48 | 16.35 |
 
 Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (sparams, noise, p1db, function, sourcepull, powerdown, model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 
@@ -151,6 +153,20 @@ the same run. The band is shaded.
 ![S11 at each corner](datasheet_s11.png)
 
 ![S22 at each corner](datasheet_s22.png)
+
+The input impedance at rfin, from the same Touchstone files with port 2 in 50 ohm and the 50 fF
+beside it, is given in the following table.
+
+<!-- table zin begin -->
+| Corner | Zin at 5.25 GHz (ohm) | Re Zin over the band (ohm) | Im Zin over the band (ohm) |
+|---|---|---|---|
+| tt | 29.5 + j13.5 | 28.1 to 30.9 | 10.4 to 16.5 |
+| ss_cold | 29.3 + j15.7 | 28.1 to 30.6 | 12.5 to 18.7 |
+| ss_hot | 28.6 + j15.6 | 27.3 to 30.0 | 12.5 to 18.6 |
+| ff_cold | 29.7 + j12.4 | 28.4 to 31.1 | 9.1 to 15.6 |
+
+Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (sparams at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
+<!-- table zin end -->
 
 The noise figure over the band at each corner comes from the noise bench's input-referred
 density, referred to 290 K.
@@ -171,18 +187,18 @@ core's of section 4, by the shift that the design notes give (note 13).
 | Lg, substrate at rfin | 0.0332 | 0.0258 | 0.0396 | 0.0258 |
 | Lg, substrate at the gate side | 0.1296 | 0.1007 | 0.1546 | 0.1007 |
 | line from Lg to the core | 0.0014 | 0.0011 | 0.0016 | 0.0011 |
-| gate resistance estimate | 0.0069 | 0.0054 | 0.0083 | 0.0054 |
-| M1, input device | 0.2496 | 0.2208 | 0.3676 | 0.1776 |
-| M2, cascode | 0.0841 | 0.0776 | 0.1434 | 0.0528 |
+| gate resistance estimate | 0.0120 | 0.0093 | 0.0143 | 0.0093 |
+| M1, input device | 0.2513 | 0.2223 | 0.3701 | 0.1788 |
+| M2, cascode | 0.0845 | 0.0780 | 0.1441 | 0.0530 |
 | cascode gate bypass | 0.0010 | 0.0007 | 0.0012 | 0.0008 |
-| load tank, tap and lines | 0.0287 | 0.0254 | 0.0441 | 0.0195 |
-| bias network | 0.0120 | 0.0087 | 0.0131 | 0.0103 |
+| load tank, tap and lines | 0.0288 | 0.0255 | 0.0442 | 0.0196 |
+| bias network | 0.0121 | 0.0087 | 0.0131 | 0.0104 |
 | the bench's reference mirror | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 | pd driver, inverter and gate switch | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
-| Ls, bond wire, capacitors, Rd | 0.0249 | 0.0192 | 0.0308 | 0.0190 |
-| sum of the groups | 0.6646 | 0.5577 | 0.9155 | 0.4853 |
-| total from .noise | 0.6646 | 0.5577 | 0.9155 | 0.4853 |
-| NF at 5.25 GHz (dB) | 2.21 | 1.92 | 2.82 | 1.72 |
+| Ls, bond wire, capacitors, Rd | 0.0249 | 0.0193 | 0.0309 | 0.0190 |
+| sum of the groups | 0.6719 | 0.5637 | 0.9249 | 0.4908 |
+| total from .noise | 0.6719 | 0.5637 | 0.9249 | 0.4908 |
+| NF at 5.25 GHz (dB) | 2.23 | 1.94 | 2.84 | 1.73 |
 
 Run: `signoff sim signoff/lna.toml budget --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/budget --schematic` (budget at tt, ss_cold, ss_hot, ff_cold), schematic core, 116 transistor fingers on the kit's RF device model (rfmode=1).
 <!-- table budget end -->
@@ -216,9 +232,9 @@ at the two cold corners.
 <!-- table p1db begin -->
 | Corner | Gain at -30 dBm (dB) | Input P1dB (dBm) | Output P1dB (dBm) | Compression at -6 dBm (dB) | Limit |
 |---|---|---|---|---|---|
-| tt | 15.61 | -16.43 | -1.82 | 6.92 | at least -22 dBm |
-| ss_cold | 15.07 | -15.66 | -1.59 | 7.04 | at least -22 dBm |
-| ff_cold | 16.28 | -17.35 | -2.08 | 7.09 | at least -22 dBm |
+| tt | 15.60 | -16.40 | -1.80 | 6.89 | at least -22 dBm |
+| ss_cold | 15.05 | -15.63 | -1.58 | 7.01 | at least -22 dBm |
+| ff_cold | 16.26 | -17.31 | -2.05 | 7.06 | at least -22 dBm |
 
 Run: `signoff sim benches/datasheet.toml p1db_long --corner tt,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet/p1db_long` (p1db_long at tt, ss_cold, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 <!-- table p1db end -->
@@ -238,10 +254,10 @@ single-tone compression, and it reads about 4 dB above the transistors' own two-
 <!-- table iip3 begin -->
 | Corner | IIP3, model, sign-off run (dBm) | IIP3, model, make iip3 (dBm) | IIP3, transistor two-tone (dBm) |
 |---|---|---|---|
-| tt | -0.50 | -0.50 | -4.62 |
-| ss_cold | -2.79 |  | not run |
-| ss_hot | -2.96 |  | not run |
-| ff_cold | -0.42 |  | not run |
+| tt | -0.45 | -0.45 | -4.58 |
+| ss_cold | -2.80 |  | not run |
+| ss_hot | -2.97 |  | not run |
+| ff_cold | -0.28 |  | not run |
 
 Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 
@@ -257,13 +273,22 @@ output and port 2 sees only C2 and the 50 fF load, so that abs S22 tends to 1.
 <!-- table stability begin -->
 | Corner | K min, 0.1 to 20 GHz | at (GHz) | mu min, 0.1 to 40 GHz | at (GHz) | peak abs S22 (dB) |
 |---|---|---|---|---|---|
-| tt | 5.02 | 0.67 | 1.00003 | 0.10 | -0.0003 |
-| ss_cold | 5.26 | 0.59 | 1.00004 | 0.10 | -0.0003 |
-| ss_hot | 5.72 | 0.62 | 1.00004 | 0.10 | -0.0003 |
-| ff_cold | 4.52 | 0.72 | 1.00002 | 0.10 | -0.0002 |
+| tt | 5.04 | 0.67 | 1.00003 | 0.10 | -0.0003 |
+| ss_cold | 5.28 | 0.59 | 1.00004 | 0.10 | -0.0003 |
+| ss_hot | 5.74 | 0.62 | 1.00004 | 0.10 | -0.0003 |
+| ff_cold | 4.54 | 0.72 | 1.00002 | 0.10 | -0.0002 |
 
 Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (sparams at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 <!-- table stability end -->
+
+The extraction gives the route from the bypass (Cg2 and Rbyp, on vddc beside the Cdec row) to
+M2's gate fingers no inductance and no resistance. Estimated from the GDS, the route holds
+0.042 nH and 12.6 ohm. In copies of the extracted core with an inductor between vddc and M2's
+gate, mu stays above 1 up to 40 GHz and K above 4 at tt and ff_cold with twice the estimate,
+with or without the route's resistance in series. 1 nH there fails (mu 0.94, K -8.2 near
+17.5 GHz at ff_cold). The largest inductance that holds at both corners is 0.60 nH alone and
+0.20 nH with the route's resistance (`make gateline`, outside CI, extracted; design notes,
+note 19).
 
 ## 9. Power-down and wake-up
 
@@ -283,10 +308,10 @@ at fast and hot at 1.32 V, the leakiest condition.
 | Corner | Supply current, pd high (uA) | Wake-up (ns) | Band of core current (mA) | Gain short of its value while on, at the wake-up time (dB) |
 |---|---|---|---|---|
 | tt | 0.016 | 151 | 0.94 | 0.42 |
-| ss_cold | 0.011 | 166 | 1.22 | 0.47 |
-| ss_hot | 0.020 | 157 | 1.31 | 0.49 |
-| ff_cold | 0.011 | 126 | 0.96 | 0.41 |
-| ff_hot_hv | 0.375 | 119 | 1.04 | 0.41 |
+| ss_cold | 0.011 | 166 | 1.23 | 0.47 |
+| ss_hot | 0.020 | 157 | 1.32 | 0.48 |
+| ff_cold | 0.011 | 126 | 0.97 | 0.42 |
+| ff_hot_hv | 0.375 | 119 | 1.05 | 0.42 |
 
 Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (powerdown at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 
@@ -307,9 +332,9 @@ which sets the reference from the corner parameter iref_bench of the datasheet c
 <!-- table iref begin -->
 | Corner | Reference (uA) | S21 min (dB) | S21 at 5.25 GHz (dB) | S11 max (dB) | S22 max (dB) | K min |
 |---|---|---|---|---|---|---|
-| ss_hot_iref160 | 160 | 13.69 | 14.11 | -9.37 | -9.47 | 6.09 |
-| ss_hot | 200 | 14.08 | 14.49 | -9.55 | -9.72 | 5.72 |
-| ss_hot_iref240 | 240 | 14.17 | 14.58 | -9.48 | -10.02 | 5.51 |
+| ss_hot_iref160 | 160 | 13.68 | 14.09 | -9.39 | -9.41 | 6.11 |
+| ss_hot | 200 | 14.06 | 14.48 | -9.56 | -9.67 | 5.74 |
+| ss_hot_iref240 | 240 | 14.15 | 14.56 | -9.49 | -9.98 | 5.53 |
 
 Run: `signoff sim benches/datasheet.toml sparams_iref --corner ss_hot_iref160,ss_hot_iref240 --samples 0 -j 2 --out build/datasheet/iref` (sparams_iref at ss_hot_iref160, ss_hot_iref240), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 
@@ -328,17 +353,64 @@ results.
 <!-- table layout begin -->
 | Item | Result |
 |---|---|
-| Area, bounding box | 29756 um2 |
+| Area, bounding box | 30754 um2 |
 | DRC (kit deck) | pass: no violation |
 | LVS | pass: 19 devices and 9 ports match |
-| Extracted wiring | 353 fF |
-| S21 row on the extracted core | pass: 14.0783 dB (at least 12) at ss_hot; 4 values from 14.078 to 16.213 |
+| Extracted wiring | 359 fF |
+| S21 row on the extracted core | pass: 14.0647 dB (at least 12) at ss_hot; 4 values from 14.065 to 16.202 |
 | Verdict | PASS |
 
-From build/signoff/lna_core/report.json of `signoff run signoff/lna_core.toml` (signoff 1.6c).
+From build/signoff/lna_core/report.json of `signoff run signoff/lna_core.toml -j 2` (signoff 1.6c).
 <!-- table layout end -->
 
 ![layout of lna_core](lna_core_layout.png)
+
+Every DC path of the core is drawn for the highest currents over the sign-off corners and the
+crossings with the reference 20 % high: 7.95 mA in the core and 0.242 mA in the bias, both at
+ff, 85 C, 1.32 V with 240 uA of reference (currents bench, `make currents`, extracted). Each of
+M2's drain strips rises on its own stack of Via1 to TopVia1 into a TopMetal1 bar over the row,
+so that neither a strip nor a lower metal carries the row's current along it. layout/rules.py
+measures each path on the GDS: it splits the path's metal into parts joined by their sheet and
+via resistance, solves for the currents, and holds every contact, every via array and every
+part's current along each axis to the SG13G2 Process Specification, section 2.15 (11 years at
+105 C), at no more than 0.8 of each limit. The limits depend on width: Metal1 0.36 mA up to
+0.36 um and 1 mA/um above, Metal2 to Metal5 0.6 mA up to 0.3 um and 2 mA/um above, TopMetal1
+15 and TopMetal2 16 mA/um, 0.3 mA a contact, 0.4 mA a cut on Via1 to Via4, 1.4 mA on TopVia1 and
+10 mA on TopVia2. The following table gives, for each path, the cuts of the most loaded array of
+each level with its use of the limit in parentheses, the narrowest part that carries current,
+and the most loaded item. M2's gate bar and the Cdec plates on vddc carry no DC current.
+
+<!-- table currents begin -->
+| Path | From, to | Current (mA) | Contacts | Via1 | Via2 | Via3 | Via4 | TopVia1 | TopVia2 | Narrowest (um) | Most loaded | Use of the limit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| vdd | vdd port to Rd | 7.950 | 117 (0.23) | 83 (0.24) |  |  |  |  |  | 0.90 Metal1 (0.09) | Metal2: 3.975 of 10.200 mA | 0.39 |
+| vddc | Rd to the vddc port (Ld's supply end) | 7.950 | 117 (0.23) | 11 (0.26) | 11 (0.26) | 11 (0.26) | 11 (0.26) | 6 (0.14) |  | 0.30 Metal1 strip (0.32) | Metal1 strip: 0.116 of 0.360 mA | 0.32 |
+| drain | drain port to M2's drain strips | 7.950 | 7 (0.16) | 3 (0.28) | 3 (0.28) | 3 (0.28) | 3 (0.28) | 1 (0.24) | 1 (0.40) | 0.16 Metal1 strip (0.53) | Metal1 strip: 0.189 of 0.360 mA | 0.53 |
+| mid | M2's source strips to M1's drain strips | 7.950 | 7 (0.16) | 2 (0.41) |  |  |  |  |  | 0.16 Metal1 strip (0.66) | Metal1 strip: 0.237 of 0.360 mA | 0.66 |
+| src | M1's source strips to the src port | 7.950 | 7 (0.11) | 2 (0.29) | 2 (0.29) | 136 (0.15) | 590 (0.03) | 155 (0.04) | 26 (0.03) | 0.16 Metal1 strip (0.46) | Metal1 strip: 0.167 of 0.360 mA | 0.46 |
+| iref | iref port to Mb's drain strip | 0.242 | 7 (0.12) | 1 (0.61) | 16 (0.04) | 16 (0.04) | 16 (0.04) | 1 (0.17) |  | 0.16 Metal1 strip (0.67) | Metal1: 0.242 of 0.360 mA | 0.67 |
+| mbs | Mb's source strips to the bias switch | 0.242 | 7 (0.06) | 2 (0.30) | 2 (0.30) |  |  |  |  | 0.21 Metal1 strip (0.43) | Metal1 strip: 0.156 of 0.360 mA | 0.43 |
+| vss | bias switch's source strips to the vss port | 0.242 | 14 (0.03) | 2 (0.30) | 2 (0.30) | 2 (0.30) | 25 (0.02) | 4 (0.04) | 1 (0.02) | 0.16 Metal1 strip (0.34) | Metal1: 0.242 of 0.600 mA | 0.40 |
+
+From `python3 layout/rules.py build/gds/lna_core.gds --cell lna_core --currents lna_core` (0 of 71 items above 0.8 of the limit), on the GDS that `make layout` draws.
+
+The drain line's current with -22 dBm at the input, over that level's 21 cycles (p1db bench, not gated):
+
+| Corner | DC (mA) | RF, RMS (mA) | Total, RMS (mA) |
+|---|---|---|---|
+| tt | 6.04 | 3.33 | 6.90 |
+| ss_cold | 5.35 | 2.98 | 6.13 |
+| ss_hot | 5.59 | 2.73 | 6.22 |
+| ff_cold | 6.44 | 3.79 | 7.48 |
+
+Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (p1db at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
+<!-- table currents end -->
+
+The measure enters each port at its label, a single point, so that the chip's route may meet a
+port anywhere: the vdd port is 5.4 um of Metal2 over Rd's upper head, and the other ports that
+carry the core current lie on TopMetal1 or TopMetal2. The limits above hold DC current. The
+drain line's RF current is stated and held to none; its total RMS current at -22 dBm stays
+below the 7.95 mA that its path is drawn for.
 
 ## 12. Behavioural model
 
@@ -355,10 +427,10 @@ following table gives both figures at each corner.
 <!-- table model begin -->
 | Corner | S21, transistors (dB) | S21, model (dB) | S21 error at 5.25 GHz (dB) | S21 error over the band (dB) | NF, model (dB) | IIP3, model (dBm) |
 |---|---|---|---|---|---|---|
-| tt | 15.76 | 15.76 | 0.0018 | 0.019 | 1.97 | -0.50 |
-| ss_cold | 15.27 | 15.27 | 0.0015 | 0.029 | 1.68 | -2.79 |
-| ss_hot | 14.49 | 14.49 | 0.0017 | 0.027 | 2.48 | -2.96 |
-| ff_cold | 16.36 | 16.36 | 0.0014 | 0.011 | 1.53 | -0.42 |
+| tt | 15.74 | 15.74 | 0.0018 | 0.020 | 1.98 | -0.45 |
+| ss_cold | 15.25 | 15.25 | 0.0015 | 0.029 | 1.69 | -2.80 |
+| ss_hot | 14.48 | 14.48 | 0.0017 | 0.027 | 2.50 | -2.97 |
+| ff_cold | 16.35 | 16.35 | 0.0014 | 0.013 | 1.54 | -0.28 |
 
 Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 116 transistor fingers on the kit's RF device model (rfmode=1).
 <!-- table model end -->
@@ -371,7 +443,9 @@ The following table lists the items that stand open in signoff/pending, with the
 | Item | Reason |
 |---|---|
 | `kit_rules` | tool: the kit's KLayout deck, which signoff's drc runs, reports no spacing between two lines that are both wide (two MIM bottom plates 0.4 um apart pass) and passes LU.b when any part of a device's N+ active lies within 20 um of a tie; layout/rules.py measures both rules on build/gds/lna_core.gds in .ci/run and fails CI on a miss |
-| `lna:faults:ld_on_vdd` | a listed miss: with the drain coil's supply end on vcore, S21 on the extracted core falls to 12.24 dB at ss_hot (14.08 dB without the fault), 0.24 dB above the row, so no row fails; on the schematic the same patch failed S21 at three corners. The planted circuit faults coils_swapped and rgate_decimal stand beside it |
+| `lna:faults:ld_on_vdd` | a listed miss: with the drain coil's supply end on vcore, S21 on the extracted core falls to 12.23 dB at ss_hot (14.07 dB without the fault), 0.23 dB above the row, so no row fails; on the schematic the same patch failed S21 at three corners. The planted circuit faults coils_swapped and rgate_decimal stand beside it |
+| `esd_protection` | not built yet: the RF input has no ESD protection and the output match no margin for 20 fF at the slow corners (design review of the drawn core, D2 and D9; review of revision 3, A1 to A3): the pad block lna_pad with its diodes and rail clamp, the secondary clamp at M1's gate, the ESD bench and the re-centred match |
+| `model_fidelity` | not built yet: the behavioural model's IIP3, P1dB, output bound, input impedance, noise with other sources and delivered parameters (design review of the drawn core, D3 to D7; review of revision 3, A4) |
 
 Read from signoff/pending.
 <!-- table pending end -->

@@ -115,15 +115,26 @@ a tenth of the input capacitance, so that it still trims the input Q. That floor
 The extraction gives capacitance only, so the drawn gate's resistance was bounded by hand from
 the kit's sheet resistances (silicided poly 7 ohm/sq, 15 ohm a poly contact, Metal1 0.11 ohm/sq,
 Metal2 to Metal5 0.088 ohm/sq, 9 ohm a Via1 to Via4). Each of M1's fingers is 2.4 um by 0.13 um
-(18.5 squares) and contacted at both ends, which gives 7 x 18.5 / 12 = 10.8 ohm of distributed
-poly and 7.5 ohm of contacts, 18.3 ohm a finger and 0.27 ohm for 68 fingers in parallel. The
-drawn core adds the Metal1 and Metal2 gate strap, fed from one end (0.49 ohm), and the via riser
-from the strap to Cin's bottom plate on Metal5 (0.55 ohm), 1.31 ohm in all. The RF model already
-holds RGO = 40 ohm and RSHG = 3 ohm/sq a finger, about 45 ohm a finger and 0.66 ohm for the
-device. The difference, 0.65 ohm, is kept as an estimate in the input loop in netlist/lna.sp
-(rgate), scaled by (Cgs / (Cgs + Cex))^2 = 0.86 (about 275 fF of Cgs beside Cex's 21 fF), since
-Cex's share of the loop current never crosses the gate: 0.56 ohm. Its share of F - 1 is given
-by `make budget`.
+(18.5 squares). The first bound took each finger as contacted at both ends, which gives
+7 x 18.5 / 12 = 10.8 ohm of distributed poly, 0.27 ohm for the device and 1.31 ohm in all, and
+rgate of 0.56 ohm. The drawn gate is contacted at one end only: the poly bar with two contacts a
+finger runs below the row, and nothing joins the fingers' upper ends. Fed from one end, a
+finger holds 7 x 18.5 / 3 = 43.1 ohm of distributed poly and 7.5 ohm of contacts, 50.6 ohm a
+finger and 0.74 ohm for 68 fingers in parallel. The drawn core adds the Metal1 and Metal2 gate
+strap, fed from one end (0.49 ohm), and the via riser from the strap to Cin's bottom plate on
+Metal5 (0.55 ohm), 1.78 ohm in all. The RF model already holds RGO = 40 ohm and RSHG = 3 ohm/sq a
+finger, about 45 ohm a finger and 0.66 ohm for the device. The difference, 1.12 ohm, is kept as
+an estimate in the input loop in netlist/lna.sp (rgate), scaled by (Cgs / (Cgs + Cex))^2 = 0.86
+(about 275 fF of Cgs beside Cex's 21 fF), since Cex's share of the loop current never crosses the
+gate: 0.97 ohm. Its share of F - 1 is given by `make budget`.
+
+A second poly bar over the fingers' upper ends, tied to the strap around the row's end, would
+bring the device to about 0.23 ohm and rgate to about 0.5 ohm. Going from 0.56 to 0.97 ohm
+cost 0.02 dB of NF at tt and at ss_hot (noise bench, extracted, with the redrawn drain of
+note 18), so the bar would win back about as much. It
+was not drawn: the bar would sit 0.19 um from M2's gate bar, the tie would cross the left dummy,
+and both would add capacitance at g, where 20 fF more takes S11 at ss_hot from -9.55 to
+-8.60 dB (design review of the drawn core, D9).
 
 ## 9. Lines between the core and the coils
 
@@ -176,7 +187,9 @@ the project row mu_min.
 The same copies were made of the extracted core with the final sizes: every M2 finger's gate,
 and the bypass with it, moved to a new node fed from vddc through the inductance (tuning sweep,
 extracted, outside CI). There the bare gate holds to 0.3 nH and fails at 1 nH, and the damped
-bypass holds at every strap.
+bypass holds at every strap. Those copies put the bypass behind the strap, beside the gate. As
+drawn, the bypass sits on vddc at the far end of the route, so the route lies between the bypass
+and the gate; note 19 gives that case, where 1 nH fails.
 
 | Gate | Strap (nH) | Corner | mu min | at (GHz) | mu min above 1 GHz | peak abs S22 (dB) | K min | S21 min (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -237,18 +250,21 @@ The fix is a trim on the extracted netlist. The tap alone (C1 and C2) mended S22
 took the largest least margin over S21 (to 12 dB), S11 and S22 (to -8 dB) and NF at tt, ss_hot,
 ff_cold and ss_cold (tuning sweep, extracted netlist). C1 went from 227 to 275 fF, C2 from 220 to
 310 fF, Lg from 2.31 to 2.69 nH and Ls from 0.365 to 0.41 nH; Ld and Cex stayed. The table gives
-the shift with the final sizes (sparams and noise benches, `--schematic` beside the extracted
-run). The band centre is the frequency of the S21 peak.
+the shift with the sizes as they now stand, the drain redrawn for current density (note 18) and
+rgate at 0.97 ohm (note 8): `signoff sim signoff/lna.toml sparams noise --corner tt,ss_hot`,
+once with `--schematic` and once on the extracted core, with the drain line's estimate of note
+18. The band centre is the frequency of the
+S21 peak.
 
 | Corner | Netlist | S21 min (dB) | NF max (dB) | S11 max (dB) | S22 max (dB) | Band centre (GHz) |
 |---|---|---|---|---|---|---|
-| tt | schematic | 13.27 | 2.33 | -10.38 | -10.79 | 5.03 |
-| tt | extracted | 15.24 | 2.06 | -10.09 | -12.91 | 5.16 |
-| ss_hot | schematic | 11.82 | 2.93 | -9.75 | -8.09 | 4.93 |
-| ss_hot | extracted | 13.92 | 2.56 | -9.52 | -9.58 | 5.06 |
+| tt | schematic | 13.53 | 2.30 | -10.64 | -10.70 | 5.03 |
+| tt | extracted | 15.48 | 2.04 | -10.26 | -12.90 | 5.16 |
+| ss_hot | schematic | 11.99 | 2.94 | -9.84 | -8.08 | 4.92 |
+| ss_hot | extracted | 14.07 | 2.57 | -9.56 | -9.67 | 5.05 |
 
-Every row is judged on the extracted core. With the final sizes the schematic misses S21 at
-ss_hot (11.82 dB), so it is a study only, as the architecture's design review accepted (R8).
+Every row is judged on the extracted core. The schematic misses S21 at ss_hot (11.99 dB), so it
+is a study only, as the architecture's design review accepted (R8).
 
 ## 14. The bench reference lost current at the bottom of the supply
 
@@ -300,3 +316,71 @@ test at tt (make iip3, extracted). The cubic term comes from single-tone compres
 transistors' IM3 is stronger, probably because the 20 MHz difference tone acts on the bias
 network and the source, which a memoryless cubic cannot hold. This was not run down further.
 Both figures meet the -10 dBm stretch row.
+
+## 18. The drain path broke the kit's current limits
+
+As first drawn, all of M2's drain current ran up its 24 drain strips (0.16 um of Metal1, no
+via along them) into one Metal1 and Metal2 bar 0.7 um wide, and rose to the drain line through
+one 3 x 0.7 um stack under it: 6 cuts on each of Via2 to Via4 and 3 TopVia1. At the highest core
+current, 7.95 mA (ff, 85 C, 1.32 V, reference 240 uA, currents bench, extracted), that is 1.33 mA
+a cut on Via2 to Via4 (3.3 times the limit), 2.65 mA a TopVia1 (1.9 times), 7.0 mA along the
+Metal2 bar (5.0 times) and 0.33 mA along each drain strip (0.92 of the narrow-line limit), by
+the current-density measure of layout/rules.py on that layout. The cause is that the drain was
+drawn for capacitance alone and its current density was never measured; the source side, drawn
+with a via column on every strip into a plate, held.
+
+The fix gives each drain strip its own stack: Via1 to Via4 along the strip's upper half (3 cuts
+a level) and one TopVia1, into a TopMetal1 bar over the row that joins C1's top plate and the
+drain line. The row's current then runs along TopMetal1 alone, and each cut carries one strip's
+0.33 mA. The mid plate on Metal2 was shortened to the lower part of M2's row to make room. The
+measure now finds every path within 0.8 of its limits; the most loaded item is Mb's gate bar
+(0.242 mA on 0.26 um of Metal1, 0.67 of its limit). The redraw alone moved S21 at ss_hot from
+14.08 to 14.10 dB (`signoff run signoff/lna_core.toml`, extracted). With rgate at 0.97 ohm as
+well (note 8) and the drain line 6 um longer inside the core with the taller vdd port (0.109 nH in netlist/lna.sp in
+place of 0.105 nH), every row is met at the four corners (`make datasheet`, extracted): S21
+14.06 dB and NF 2.57 dB at ss_hot (14.08 and 2.55 dB before), S22 -9.30 dB at ss_cold
+(-9.35 dB before), so no row needed a re-trim.
+The vdd port, 0.9 um of Metal2 along Rd's upper head, would have carried 4 mA each way from a
+route meeting it at one point; it is now 5.4 um tall.
+
+## 19. The cascode gate's route holds less than the copies of note 10 showed
+
+In the layout, Cg2 and Rbyp sit on vddc beside the Cdec row, and M2's gate is reached from them
+along a TopMetal1 line, a via stack down to Metal1 and M2's 0.26 um Metal1 gate bar. The
+extraction gives that route's capacitance but neither its inductance nor its resistance. With
+1 nH between the bypass as drawn and the gate, mu falls to 0.938 and K to -8.17 near 17.5 GHz at
+ff_cold (0.960 and -7.14 at tt), so the 1 nH claim of note 10, made with the bypass beside the
+gate, does not hold for the drawn core.
+
+`make gateline` measures the route on the GDS and sums each segment's partial self-inductance
+as a rectangular bar, L = 0.2 l [ln(2 l / (w + t)) + 0.5 + (w + t) / (3 l)] nH (l, w, t in mm),
+with a third of it where the current leaves along a segment (the gate bar over the fingers, Cg2's
+plate); mutual inductance and the return path are left out. The estimate is 0.042 nH from the
+Cdec riser to the fingers (0.027 nH from Cg2's plate), and 12.6 ohm of metal and via
+resistance, mostly the gate bar (6.3 ohm) and the via stack (6.1 ohm, one TopVia1). It then
+puts an inductor, with or without that resistance, between vddc and the gate of every M2 finger
+in a copy of the extracted core, Cg2, Rbyp and Cdec left on vddc, and sweeps the S-parameters
+to 40 GHz at tt and ff_cold. The following table gives the cases (`make gateline`, extracted,
+about 3 minutes). mu is given from 1 GHz, since below that it sits at the bench's floor of
+1.00002 at every inductance.
+
+| L (nH) | R (ohm) | Corner | mu min from 1 GHz | at (GHz) | K min to 40 GHz | at (GHz) | S21 min (dB) |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 | tt | 1.0027 | 1.0 | 5.04 | 0.67 | 15.48 |
+| 0 | 0 | ff_cold | 1.0024 | 1.0 | 4.54 | 0.72 | 16.18 |
+| 0.084 (twice the estimate) | 0 | tt | 1.0027 | 1.0 | 5.04 | 0.67 | 15.57 |
+| 0.084 | 0 | ff_cold | 1.0024 | 1.0 | 4.54 | 0.72 | 16.26 |
+| 0.084 | 12.6 | tt | 1.0027 | 1.0 | 4.57 | 5.72 | 15.64 |
+| 0.084 | 12.6 | ff_cold | 1.0024 | 1.0 | 4.49 | 5.86 | 16.52 |
+| 1.0 | 0 | tt | 0.9602 | 17.68 | -7.14 | 17.29 | 16.78 |
+| 1.0 | 0 | ff_cold | 0.9384 | 17.86 | -8.17 | 17.37 | 17.20 |
+
+With twice the estimate, with or without the route's resistance, mu stays above 1 to 40 GHz and
+K above 4 at both corners. A bisection to 0.05 nH gives the largest inductance that holds at both
+corners: 0.60 nH with the inductance alone (0.63 nH fails at ff_cold near 21 GHz), and 0.20 nH
+with the route's 12.6 ohm in series (0.23 nH fails near 33 GHz, above the K row's 20 GHz, where
+only mu shows it). A series resistance at the cascode's gate makes the output resistance
+negative sooner, as the gate resistor of note 10 did. The drawn route's inductance thus holds
+with a margin of about five over the series-resistance case. The route's resistance is not in
+the extraction, so no row sees it; the study is the record, and a later layout with more cuts
+in the stack and a wider gate strap would widen the margin.
