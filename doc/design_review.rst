@@ -36,13 +36,13 @@ The following table holds the findings of the architecture's design review.
      - major
      - Lg near 2 to 2.7 nH with more Cex; Lg budgeted at 0.30 of F - 1 in its three parts.
      - ``make budget`` (schematic) prints Lg's three parts beside the total; noise bench: NF
-       2.55 dB at ss_hot, the worst corner.
+       2.57 dB at ss_hot, the worst corner.
    * - R3
      - The gain formula was 6 dB low; a tap matched to Rp swings the drain 0.9 V at -22 dBm.
      - major
      - Formula corrected; the p1db bench prints the drain's swing and M2's least Vds.
      - p1db bench: no 1 dB compression up to -18 dBm at any corner; drain amplitude at
-       -22 dBm 0.45 V at tt and 0.51 V at ff_cold (above the 0.4 V budget, see the review
+       -22 dBm 0.46 V at tt and 0.53 V at ff_cold (above the 0.4 V budget, see the review
        record).
    * - R4
      - The noise bench counted the 50 ohm load's noise: a 6 dB pad read 9.0 dB.
@@ -96,8 +96,8 @@ The following case was found in the plan as first built.
      - major
      - The tapped pair matches Ld's Rp to the 50 ohm port with its 50 fF, trimmed on the
        extracted core.
-     - project row s22 (at most -8 dB): -13.00 dB at tt and -9.35 dB at ss_cold and ff_cold,
-       the worst corners.
+     - project row s22 (at most -8 dB): -12.90 dB at tt, -9.30 dB at ss_cold and -9.33 dB at
+       ff_cold, the worst corners.
 
 3. Review of the first cut
 --------------------------
@@ -120,8 +120,8 @@ plan's revision 2 (F9 to F13).
      - critical
      - M1 and M2 on rfmode=1, written per finger; the amplifier re-sized and trimmed on the
        extracted core.
-     - design notes 6, 7 and 13; every row at every corner: S21 14.08 dB at ss_hot, the worst
-       corner, NF 2.55 dB (sparams and noise benches, extracted, with the power-down drawn).
+     - design notes 6, 7 and 13; every row at every corner: S21 14.06 dB at ss_hot, the worst
+       corner, NF 2.57 dB (sparams and noise benches, extracted, with the power-down drawn).
    * - F2
      - No gate resistance was modelled: 2 to 10 ohm at M1's gate cost 0.09 to 0.47 dB.
      - major
@@ -155,17 +155,18 @@ plan's revision 2 (F9 to F13).
      - The drain tank had almost no margin for the layout's capacitance.
      - major
      - A compact core with the tap and the input coils trimmed on the extracted netlist.
-     - design note 13 (the shift at tt and ss_hot); S22 -9.35 dB and S21 14.08 dB at their
+     - design note 13 (the shift at tt and ss_hot); S22 -9.30 dB and S21 14.06 dB at their
        worst corners.
    * - F7
      - g and mid carried no wire estimate, and Cin's bottom plate sat on g uncounted.
      - minor
-     - The extraction gives both nets (g 48.6 fF, mid 50.6 fF of wiring).
+     - The extraction gives both nets (g 48.7 fF, mid 51.9 fF of wiring on the core as
+       redrawn for current density).
      - every row on the extracted core.
    * - F8
      - S21 at ss_hot had no room for IREF at -20 % or coil resistance at +20 %.
      - major
-     - The margin of F1: 14.08 dB at ss_hot on the extracted core.
+     - The margin of F1: 14.06 dB at ss_hot on the extracted core.
      - the datasheet's section on the reference current's tolerance (``make datasheet``, S21 at
        ss_hot with the reference at 160 and 240 uA, extracted); before the power-down, a tuning
        sweep gave 13.44 dB with the coils' series resistance at +20 %.

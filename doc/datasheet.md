@@ -105,7 +105,7 @@ folder under build/datasheet.
 | `signoff sim benches/datasheet.toml sparams_iref --corner ss_hot_iref160,ss_hot_iref240 --samples 0 -j 2 --out build/datasheet/iref` | 18 |
 | `signoff sim benches/datasheet.toml powerdown --corner ff_hot_hv --samples 0 -j 2 --out build/datasheet/powerdown_hot` | 119 |
 | `signoff sim signoff/lna.toml budget --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/budget --schematic` | 2 |
-| `signoff run signoff/lna_core.toml -j 2` | 40 |
+| `signoff run signoff/lna_core.toml -j 2` | 37 |
 <!-- table runs end -->
 
 The following table gives every row of the sign-off configuration with its limit and its figure
@@ -443,7 +443,7 @@ The following table lists the items that stand open in signoff/pending, with the
 | Item | Reason |
 |---|---|
 | `kit_rules` | tool: the kit's KLayout deck, which signoff's drc runs, reports no spacing between two lines that are both wide (two MIM bottom plates 0.4 um apart pass) and passes LU.b when any part of a device's N+ active lies within 20 um of a tie; layout/rules.py measures both rules on build/gds/lna_core.gds in .ci/run and fails CI on a miss |
-| `lna:faults:ld_on_vdd` | a listed miss: with the drain coil's supply end on vcore, S21 on the extracted core falls to 12.23 dB at ss_hot (14.07 dB without the fault), 0.23 dB above the row, so no row fails; on the schematic the same patch failed S21 at three corners. The planted circuit faults coils_swapped and rgate_decimal stand beside it |
+| `lna:faults:ld_on_vdd` | a listed miss: with the drain coil's supply end on vcore, S21 on the extracted core falls to 12.23 dB at ss_hot (14.06 dB without the fault), 0.23 dB above the row, so no row fails; on the schematic the same patch failed S21 at three corners. The planted circuit faults coils_swapped and rgate_decimal stand beside it |
 | `esd_protection` | not built yet: the RF input has no ESD protection and the output match no margin for 20 fF at the slow corners (design review of the drawn core, D2 and D9; review of revision 3, A1 to A3): the pad block lna_pad with its diodes and rail clamp, the secondary clamp at M1's gate, the ESD bench and the re-centred match |
 | `model_fidelity` | not built yet: the behavioural model's IIP3, P1dB, output bound, input impedance, noise with other sources and delivered parameters (design review of the drawn core, D3 to D7; review of revision 3, A4) |
 

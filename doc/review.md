@@ -103,8 +103,11 @@ transient, so that its breakpoints hold. The current-density measure of layout/r
 2 s on the core.
 
 The whole `signoff run signoff/lna.toml`, with four corners, ten mismatch samples and three
-faults, took 6 min 29 s on 8 cores with nothing else running (with --release); `signoff run
-signoff/lna_core.toml` took under 40 s. The whole of .ci/run (packages, coils, layout, the
-kit-rule script, the tests and both sign-off runs) took 459 s in a fresh clone with an empty HOME
-on 8 cores; it prints its time at its end. Outside CI, `make crossings` took 29 min 23 s and
-`make datasheet` 27 min 22 s.
+faults, took 6 min 29 s on 8 cores with nothing else running (with --release), on the core
+before its current paths were redrawn; `signoff run signoff/lna_core.toml` took under 40 s. The
+whole of .ci/run on the redrawn core (packages, coils, layout, the kit-rule script with the
+current-density measure, the tests and both sign-off runs) took 542 s in a fresh clone with an
+empty HOME on 8 cores; it prints its time at its end. Outside CI, `make crossings` took about
+23 minutes up to the p1db time-out at ff_hot_lv and 21 minutes more for the benches after it,
+`make datasheet` 36 minutes with `make iip3`, `make gateline` 3 minutes and `make currents`
+6 seconds.
