@@ -4,6 +4,8 @@
 
 PYTHON ?= python3
 COMMA  := ,
+empty  :=
+space  := $(empty) $(empty)
 CORNER ?= tt
 # empty: the corner's own supply and temperature
 VDD    ?=
@@ -15,7 +17,7 @@ SIM     = signoff sim $(CONFIG)
 AT  = --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --samples 0
 RUN = $(CORNER)$(if $(VDD),_$(VDD)V)$(if $(TEMP),_$(TEMP)C)
 
-.PHONY: all setup coils sparams nf budget sourcepull p1db function supply powerdown esd model iip3 crossings currents gateline sensitivity datasheet test signoff clean
+.PHONY: all setup coils sparams touchstone example nf budget sourcepull p1db function supply powerdown esd model crossings currents gateline sensitivity datasheet test signoff clean
 
 COILS = netlist/coils.sp
 
@@ -34,11 +36,25 @@ coils:
 	$(PYTHON) -m lna.coils --out $(COILS)
 
 # benches, each run in build/BENCH/RUN
+# the four sign-off corners, or CORNER alone where given (make sparams CORNER=ss_hot)
+SPARAMS_CORNERS = $(if $(filter file,$(origin CORNER)),tt ss_cold ss_hot ff_cold,$(CORNER))
+# the noise parameters' bench is in the datasheet's configuration, outside CI
+NOISE_CONFIG ?= benches/datasheet.toml
+
+# S-parameters (0.1 to 40 GHz) and noise parameters (3.75 to 6.75 GHz) at each
+# corner, merged into build/touchstone/lna_RUN.s2p, Touchstone 1.0 with the noise block
 sparams: $(COILS)
+	for corner in $(SPARAMS_CORNERS); do \
+	    $(MAKE) --no-print-directory touchstone CORNER=$$corner || exit 1; \
+	done
+
+touchstone: $(COILS)
 	$(SIM) sparams $(AT) --out build/sparams/$(RUN)
+	signoff sim $(NOISE_CONFIG) noiseparams $(AT) --out build/noiseparams/$(RUN)
 	mkdir -p build/touchstone
-	cp build/sparams/$(RUN)/spec/sparams/$(CORNER)*/lna.s2p build/touchstone/lna_$(RUN).s2p
-	@echo "Touchstone file: build/touchstone/lna_$(RUN).s2p"
+	$(PYTHON) -m lna.touchstone --s2p build/sparams/$(RUN)/spec/sparams/$(CORNER)*/lna.s2p \
+	    --noise build/noiseparams/$(RUN)/spec/noiseparams/$(CORNER)*/noiseparams.txt \
+	    --out build/touchstone/lna_$(RUN).s2p
 
 nf: $(COILS)
 	$(SIM) noise $(AT) --out build/nf/$(RUN)
@@ -78,18 +94,27 @@ esd: $(COILS) layout
 	@echo "== esd at $(RUN) =="
 	@cat build/esd/$(RUN)/spec/esd/$(CORNER)*/post.log
 
-# behavioural model: fitted parameters and figures of the command bench
-model: $(COILS)
-	$(SIM) model $(AT) --out build/model/$(RUN)
-	@echo "== model at $(RUN) =="
-	@cat build/model/$(RUN)/spec/model/$(CORNER)*/command.log
+# behavioural model: the model bench at the four sign-off corners, then the
+# fitted sets into model/lna_CORNER.mod (generated files, committed). The bench
+# fails where a committed set differs from its fresh fit, so its exit is not
+# what decides here: each corner's fresh set must have been written.
+MODEL_CORNERS = tt ss_cold ss_hot ff_cold
+model: $(COILS) layout
+	rm -rf build/model
+	-signoff sim $(CONFIG) model --corner $(subst $(space),$(COMMA),$(MODEL_CORNERS)) --samples 0 -j 4 \
+	    --out build/model
+	for corner in $(MODEL_CORNERS); do \
+	    cp build/model/spec/model/$$corner/lna_$$corner.mod model/lna_$$corner.mod || exit 1; \
+	done
+	@echo "model/lna_*.mod written; the committed sets now equal the fresh fits"
 
-# model two-tone beside the extracted core's, at tt (minutes)
-iip3: $(COILS)
-	$(SIM) model --corner tt --samples 0 --out build/iip3/model
-	signoff sim benches/iip3.toml twotone --corner tt --samples 0 --out build/iip3/twotone
-	$(PYTHON) -m lna.twotone summary build/iip3/model/spec/model/tt/command.log \
-	    build/iip3/twotone/spec/twotone/tt/post.log --out build/iip3/iip3.txt
+# the model in a plain ngspice deck with OpenVAF and nothing of the kit:
+# S21, S11 and NF at 5.25 GHz at tt
+example:
+	mkdir -p build/example
+	openvaf model/lna.va -o build/example/lna.osdi
+	cd build/example && ngspice -b ../../model/example.sp > example.log 2>&1 || { cat example.log; exit 1; }
+	$(PYTHON) -m lna.model example build/example/example.log
 
 # shortest benches at the crossings of the ranges, outside CI
 CROSSINGS = ss_cold_hv ff_hot_lv ss_hot_bcs ff_cold_wcs
@@ -122,7 +147,7 @@ sensitivity: $(COILS) layout
 	$(PYTHON) -m lna.sensitivity --out build/sensitivity
 
 # doc/datasheet.md's tables and doc/datasheet_*.png from fresh runs in build/datasheet, outside CI
-datasheet: $(COILS) layout iip3
+datasheet: $(COILS) layout lef
 	$(PYTHON) -m lna.datasheet
 
 # known-answer tests of the measurement code
@@ -130,7 +155,7 @@ test: setup
 	$(PYTHON) -m pytest -q
 
 # every configuration: the drawn core, the pad, then the whole amplifier
-signoff: setup $(COILS) layout
+signoff: setup $(COILS) layout lef
 	signoff run signoff/lna_core.toml
 	signoff run signoff/lna_pad.toml
 	signoff run $(CONFIG)
@@ -139,7 +164,7 @@ clean:
 	rm -rf build
 
 # ---- layouts of the core and the pad ----
-.PHONY: layout pex
+.PHONY: layout pex lef
 
 # the kit's KLayout Python: $PYTHON_EXE, or python3 when it has klayout.db
 KLAYOUT_PYTHON ?= $(shell for p in $$PYTHON_EXE python3; do $$p -c 'import klayout.db' 2>/dev/null && { echo $$p; break; }; done)
@@ -155,3 +180,11 @@ layout:
 # the pad's is build/pex/lna_pad.spice from make layout
 pex: layout
 	signoff extract signoff/lna_core.toml lna_core
+
+# ---- LEF abstracts of the drawn blocks ----
+# build/lef/*.lef from build/gds (never committed); lef/ holds the committed
+# copies, which signoff's rebuilt check compares: after a layout change,
+# cp build/lef/*.lef lef/
+lef: layout
+	$(KLAYOUT_PYTHON) layout/lef.py build/gds/lna_core.gds --cell lna_core --out build/lef/lna_core.lef
+	$(KLAYOUT_PYTHON) layout/lef.py build/gds/lna_pad.gds --cell lna_pad --out build/lef/lna_pad.lef

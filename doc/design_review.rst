@@ -207,8 +207,8 @@ plan's revision 2 (F9 to F13).
 
 The following table holds the findings of the review of the drawn core (D1 to D13) and of the
 architecture's revision 3 (A1 to A5) that the current-path work fixes. Section 5 holds the ESD
-protection and the re-centred match (D2, D9, A1 to A3); the behavioural model as a receiver
-designer would use it (D3 to D7, A4) stands open in signoff/pending.
+protection and the re-centred match (D2, D9, A1 to A3); section 7 the behavioural model as a
+receiver designer would use it (D3 to D7, A4).
 
 .. list-table::
    :header-rows: 1
@@ -382,3 +382,76 @@ draws.
        tests/test_em.py (a strip fed at its end carries more than one fed at its centre, the
        worst entry reported); design note 24.
 
+7. The behavioural model and the integrator's views
+----------------------------------------------------
+
+The following table holds the findings on the behavioural model (D3 to D7 of the review of the
+drawn core, A4 of the review of revision 3), fixed by the rebuilt model and its bench. Each row
+names the rows of signoff/lna.toml that CI judges at the four corners on the extracted amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D3
+     - The cubic term came from single-tone compression with the fifth order dropped: model
+       IIP3 -0.50 dBm against -4.62 dBm from the transistors' two-tone, P1dB -10.15 against
+       -16.43 dBm (tt).
+     - major
+     - The model bench runs a two-tone (-30 dBm a tone) and a compression sweep to 0 dBm of the
+       extracted amplifier at every corner; a3 and a5 are solved together so that the model's
+       own two-tone and 1 dB point fall on the transistors'.
+     - model_iip3_err and model_p1db_err at the four corners (IIP3 within 0.15 dB, P1dB within
+       0.07 dB); the planted fault tones_as_sum fails model_iip3_err; design notes 25 and 27.
+   * - D4
+     - The model's output was unbounded: its gain nulled near -1 dBm, then rose to 12.8 V peak.
+     - major
+     - f(x) = x + a3 x^3 + a5 x^5 up to its knee, where f' = 0, and f(knee) beyond: the
+       current, and with it the output, is bounded.
+     - model_bound: the model's output never lies more than 1 dB above the transistors' up to
+       0 dBm in (largest excess 0.08 dB); tests/test_model.py (knee, shape held beyond it).
+       Above P1dB the model compresses faster (datasheet, section 13.3).
+   * - D5
+     - The input impedance was the output-shorted one, the transconductance a magnitude, the
+       range of validity unstated: S11 -12.64 against -10.33 dB, S21 phase 40 degrees off.
+     - major
+     - A shunt C beside a series R, L, C fitted to S11 with the load attached; gm's sign and a
+       first-order all-pass on internal nodes give its phase; the range over which S21 stays
+       within 1 dB found on a sweep to 20 GHz.
+     - model_s11_err (at most 0.0008), model_phase_err (at most 0.30 degrees), model_valid_low
+       and model_valid_high (2.47 to 3.34 GHz up to 14.2 to 16.3 GHz); datasheet, section 13.3;
+       design note 26.
+   * - D6
+     - One white series voltage fitted at 50 ohm: with 100 ohm the model read 1.09 dB against
+       2.21 dB, with 25 ohm 3.32 against 2.34 dB.
+     - major
+     - A series voltage and a shunt current with their correlation (the two-port noise model)
+       from NFmin, Rn and Yopt of the source-pull deck at the same corner.
+     - model_nf_err with 25, 50 and 100 ohm sources at the four corners (within 0.0001 dB);
+       tests/test_model.py (the sources give back Fmin at Zopt and the source-pull's F elsewhere).
+   * - D7
+     - The model could not be used as delivered: parameters only in a log, linear and noiseless
+       defaults.
+     - major
+     - model/lna_CORNER.mod per corner, written by ``make model``; the bench fails a fresh fit
+       more than 1 % off the committed set; model/example.sp runs with ngspice and OpenVAF alone;
+       the datasheet gives the equations and the parameters.
+     - model_params at the four corners; ``make example`` in .ci/run checks the example's
+       printed S21, S11, NF and current against the model's equations; datasheet, section 13.
+   * - A4
+     - One saturating function fixes the gap between IIP3 and P1dB near 9 dB, where the
+       transistors' is 11.8 dB: each figure misses by about 1.4 dB.
+     - major
+     - Two terms, a3 for the intercept and a5 for the compression, under one bounding knee (a
+       saturating function with a free knee).
+     - model_iip3_err and model_p1db_err, as for D3.
+
+The integrator's views: Touchstone files with the two-port noise block at the four corners
+(``make sparams``; tests/test_touchstone.py reads one back with scikit-rf) and the LEF abstracts
+lef/lna_core.lef and lef/lna_pad.lef, held true of the layouts by signoff's lef check and equal
+to the built ones by its rebuilt check (datasheet, section 14).

@@ -34,9 +34,6 @@ CORE_REPORT = "build/signoff/lna_core/report.json"
 PAD_CONFIG = "signoff/lna_pad.toml"
 PAD_REPORT = "build/signoff/lna_pad/report.json"
 PENDING = "signoff/pending"
-# make iip3: the model's and the transistors' two-tone runs at tt
-IIP3_MODEL_LOG = "build/iip3/model/spec/model/tt/command.log"
-IIP3_TWOTONE_LOG = "build/iip3/twotone/spec/twotone/tt/post.log"
 OUT = "build/datasheet"
 # seconds each run took, kept for a redraw without runs
 TIMES = "times.json"
@@ -458,7 +455,8 @@ def bound_text(spec):
 
 
 # places of the rows whose figures are small or whole
-PLACES = {"mu_min": 5, "model_s21": 4, "pd_current": 3, "wake": 0}
+PLACES = {"mu_min": 5, "model_s21": 4, "pd_current": 3, "wake": 0, "model_s11_err": 4, "model_nf_err": 4,
+          "model_params": 5, "model_iip3_err": 3, "model_p1db_err": 3, "model_bound": 3}
 
 
 def number(value, row=""):
@@ -614,23 +612,18 @@ def p1db_text(run, sweeps, limit):
 
 
 def iip3_text(run, benches_available):
-    """The model's IIP3 at each corner beside the transistors' two-tone at tt (make iip3)."""
+    """The transistors' two-tone IIP3 at each corner beside the model's, both from the model bench."""
+    header = ["Corner", "IIP3, transistors (dBm)", "IIP3, model (dBm)", "Difference (dB)", "Limit of the difference"]
+    if "model" not in benches_available:
+        raise MeasurementError("the configuration has no model bench")
     rows = []
-    model = corner_figures(run.values(), "iip3", CORNERS) if "model" in benches_available else {}
-    twotone = printed_figure(ROOT / IIP3_TWOTONE_LOG, "iip3_dbm")
-    model_tt = printed_figure(ROOT / IIP3_MODEL_LOG, "iip3_dbm")
     for corner in CORNERS:
-        rows.append([corner, f"{model[corner]:.2f}" if corner in model else "not built",
-                     f"{model_tt:.2f}" if corner == "tt" else "",
-                     f"{twotone:.2f}" if corner == "tt" else "not run"])
-    header = ["Corner", "IIP3, model, sign-off run (dBm)", "IIP3, model, make iip3 (dBm)",
-              "IIP3, transistor two-tone (dBm)"]
-    return "\n\n".join([
-        markdown(header, rows),
-        run_line(run, ["model"], CORNERS),
-        f"make iip3: {IIP3_MODEL_LOG} (the model bench at tt) and {IIP3_TWOTONE_LOG} (benches/twotone.sp, "
-        "extracted core, -30 dBm a tone, 100 ns after 10 ns of settling).",
-    ])
+        figures = read_printed(run.bench_dir("model", corner) / "command.log")
+        rows.append([corner, f"{figures['iip3_extracted_dbm']:.2f}", f"{figures['iip3_dbm']:.2f}",
+                     f"{figures['iip3_err_db']:.2f}", "at most 1 dB"])
+    return markdown(header, rows) + "\n\n" + run_line(run, ["model"], CORNERS) + (
+        " Two tones at 5.25 and 5.27 GHz, -30 dBm each, 50 ns after 5 ns; the transistors' run is the"
+        " extracted amplifier's, inside the model bench.")
 
 
 def iref_text(iref_run, corner_run):
@@ -753,23 +746,69 @@ def currents_text(run, gds=CORE_GDS):
     ])
 
 
+MODEL_PARAMETERS = [
+    # (name in the parameter file, shown as, scale, digits)
+    ("cp", "cp (fF)", 1e15, 1), ("rin", "rin (ohm)", 1, 2), ("lin", "lin (nH)", 1e9, 3),
+    ("cin", "cin (fF)", 1e15, 1), ("gm", "gm (mS)", 1e3, 2), ("tau", "tau (ps)", 1e12, 2),
+    ("a3", "a3 (1/V^2)", 1, 2), ("a5", "a5 (1/V^4)", 1, 0), ("cs", "cs (fF)", 1e15, 1),
+    ("rt", "rt (ohm)", 1, 1), ("ct", "ct (fF)", 1e15, 0), ("lt", "lt (nH)", 1e9, 3),
+    ("rn", "rn (ohm)", 1, 2), ("gu", "gu (mS)", 1e3, 3), ("gcor", "gcor (mS)", 1e3, 3),
+    ("bcor", "bcor (mS)", 1e3, 3), ("idd", "idd (mA)", 1e3, 3), ("ioff", "ioff (nA)", 1e9, 2),
+    ("goff", "goff", 1, 5), ("twake", "twake (ns)", 1e9, 1),
+]
+
+MODEL_FIGURES = [
+    # (figure, shown as, digits)
+    ("s21_extracted_db", "S21 at 5.25 GHz, transistors (dB)", 2), ("s21_db", "S21 at 5.25 GHz, model (dB)", 2),
+    ("s21_err_db", "model_s21: S21 error at 5.25 GHz (dB, at most 0.5)", 4),
+    ("s21_band_err_db", "S21 error over the band (dB)", 3),
+    ("phase_err_deg", "model_phase_err: S21 phase error over the band (deg, at most 10)", 2),
+    ("s11_err", "model_s11_err: S11 error over the band (at most 0.05)", 4),
+    ("valid_low_ghz", "model_valid_low: S21 within 1 dB from (GHz, at most 4)", 2),
+    ("valid_high_ghz", "model_valid_high: S21 within 1 dB up to (GHz, at least 7)", 2),
+    ("nf_25ohm_extracted_db", "NF, 25 ohm source, transistors (dB)", 2), ("nf_25ohm_db", "NF, 25 ohm source, model (dB)", 2),
+    ("nf_100ohm_extracted_db", "NF, 100 ohm source, transistors (dB)", 2),
+    ("nf_100ohm_db", "NF, 100 ohm source, model (dB)", 2),
+    ("nf_err_db", "model_nf_err: NF error, 25, 50 and 100 ohm (dB, at most 0.3)", 3),
+    ("iip3_err_db", "model_iip3_err: IIP3 error (dB, at most 1)", 2),
+    ("ip1db_extracted_dbm", "Input P1dB, transistors (dBm)", 2), ("ip1db_dbm", "Input P1dB, model (dBm)", 2),
+    ("p1db_err_db", "model_p1db_err: P1dB error (dB, at most 1)", 2),
+    ("pout_0dbm_extracted_dbm", "Output at 0 dBm in, transistors (dBm)", 2),
+    ("pout_0dbm_dbm", "Output at 0 dBm in, model (dBm)", 2),
+    ("out_excess_db", "model_bound: model output above the transistors' to 0 dBm (dB, at most 1)", 2),
+    ("wake_extracted_ns", "Supply current within 5.6 % after pd falls, transistors (ns)", 0),
+    ("wake_model_ns", "Same, model (ns)", 0),
+    ("params_drift_pct", "model_params: fresh fit against model/lna_CORNER.mod (%, at most 1)", 4),
+]
+
+
 def model_text(run, benches_available):
-    header = ["Corner", "S21, transistors (dB)", "S21, model (dB)", "S21 error at 5.25 GHz (dB)",
-              "S21 error over the band (dB)", "NF, model (dB)", "IIP3, model (dBm)"]
+    """The fitted parameters at each corner, then the model's figures beside the transistors'."""
     if "model" not in benches_available:
-        rows = [[corner] + ["not built"] * (len(header) - 1) for corner in CORNERS]
-        return markdown(header, rows) + "\n\nThe configuration has no model bench yet."
+        raise MeasurementError("the configuration has no model bench")
     values = run.values()
     error = corner_figures(values, "model_s21", CORNERS)
-    rows = []
+    printed, parameters = {}, {}
     for corner in CORNERS:
-        figures = read_printed(run.bench_dir("model", corner) / "command.log")
-        if abs(figures["s21_err_db"] - error[corner]) > 1e-6:
+        folder = run.bench_dir("model", corner)
+        printed[corner] = read_printed(folder / "command.log")
+        if abs(printed[corner]["s21_err_db"] - error[corner]) > 1e-6:
             raise MeasurementError(f"model at {corner}: S21 error in command.log and values.csv differ")
-        rows.append([corner, f"{figures['s21_extracted_db']:.2f}", f"{figures['s21_db']:.2f}",
-                     f"{figures['s21_err_db']:.4f}", f"{figures['s21_band_err_db']:.3f}",
-                     f"{figures['nf_db']:.2f}", f"{figures['iip3_dbm']:.2f}"])
-    return markdown(header, rows) + "\n\n" + run_line(run, ["model"], CORNERS)
+        parameters[corner] = model_parameters(folder / f"lna_{corner}.mod")
+    header = ["Parameter"] + list(CORNERS)
+    rows = [[shown] + [f"{parameters[c][name] * scale:.{digits}f}" for c in CORNERS]
+            for name, shown, scale, digits in MODEL_PARAMETERS]
+    table = markdown(header, rows)
+    rows = [[shown] + [f"{printed[c][name]:.{digits}f}" for c in CORNERS] for name, shown, digits in MODEL_FIGURES]
+    return (table + "\n\n" + markdown(["Figure"] + list(CORNERS), rows) + "\n\n" + run_line(run, ["model"], CORNERS)
+            + " The model bench includes the pad's own extraction (build/pex/lna_pad.spice, layout/pad_extract.py)."
+            " Parameters: the fresh fit of each run (lna_CORNER.mod in its run folder), which the"
+            " model_params row holds to the committed model/lna_CORNER.mod.")
+
+
+def model_parameters(path):
+    from lna import model
+    return model.read_parameter_file(path)
 
 
 def powerdown_text(run, hot):

@@ -32,3 +32,30 @@ def figures_printed(text):
             name, value = line.split(" = ", 1)
             result[name.strip()] = float(value)
     return result
+
+
+def write_noiseparams(path, frequency, sources, densities):
+    """noiseparams.txt as benches/noiseparams.sp writes it: one wrdata block a source,
+    each with its header line; densities in V/sqrt(Hz), one row a source."""
+    names = ["frequency", "r_ohm", "l_h", "c_f", "inoise_spectrum"]
+    header = " " + "  ".join(f"{name:<16}" for name in names)
+    lines = []
+    frequency = np.asarray(frequency, dtype=float)
+    for (r, l, c), density in zip(sources, densities):
+        lines.append(header)
+        for f, d in zip(frequency, density):
+            lines.append("  ".join(f"{value: .10e}" for value in (f, r, l, c, d)))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+def inline(path):
+    """A bench file with its includes written in, the chip's bias block by its stand-in."""
+    deck = []
+    for line in path.read_text().splitlines():
+        if line.startswith(".include ") and not line.startswith(".include ../"):
+            name = line.split()[1]
+            deck.append(inline(CASES / "bias_stand_in.inc" if name == "bias.inc" else path.parent / name))
+        else:
+            deck.append(line)
+    return "\n".join(deck)

@@ -9,7 +9,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from benchfiles import CASES, ROOT, figures_printed, write_wrdata
+from benchfiles import CASES, ROOT, figures_printed, inline, write_wrdata
 from lna import noise
 from lna.data import MeasurementError
 
@@ -165,18 +165,6 @@ def test_negative_spectrum_fails(tmp_path):
     path = write_spectrum(tmp_path / "inoise.txt", SWEEP, spectrum)
     with pytest.raises(MeasurementError):
         noise.read_density(path)
-
-
-def inline(path):
-    """A bench file with its includes written in, the chip's bias block by its stand-in."""
-    deck = []
-    for line in path.read_text().splitlines():
-        if line.startswith(".include ") and not line.startswith(".include ../"):
-            name = line.split()[1]
-            deck.append(inline(CASES / "bias_stand_in.inc" if name == "bias.inc" else path.parent / name))
-        else:
-            deck.append(line)
-    return "\n".join(deck)
 
 
 def pad_deck(celsius, case="pad_6db.sp"):

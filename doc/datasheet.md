@@ -266,10 +266,10 @@ The output power and the gain against the input power are plotted below from the
 ### 7.2 Third-order intercept
 
 IIP3 is a stretch goal of the specification, judged on the behavioural model with tones at 5.25
-and 5.27 GHz. The following table gives the model's IIP3 at each corner and, at tt, beside a
-two-tone run of the extracted transistors (`make iip3`). The model's cubic term comes from
-single-tone compression, and it reads about 3 dB above the transistors' own two-tone figure at
-tt (design notes, note 17), so the transistor figure is the one to design with.
+and 5.27 GHz. The model bench runs a two-tone of the extracted transistors at every corner (-30
+dBm a tone, where IM3 rises 3.09 to 1 between -36 and -30 dBm at tt), fits the model's cubic term
+to it, and runs the same two-tone on the model; the model_iip3_err row holds the two within 1 dB.
+The following table gives both at each corner.
 
 <!-- table iip3 begin -->
 | Corner | IIP3, model, sign-off run (dBm) | IIP3, model, make iip3 (dBm) | IIP3, transistor two-tone (dBm) |
@@ -359,7 +359,7 @@ stays off to 1.2 V.
 M1's gate-source voltage is held to 4 V (esd_vgs row). The thin gate oxide is 2.45 nm (SG13G2
 Process Specification, section 2.16), and section 2.1 rates VGS at 1.65 V at 125 C; no document
 here gives its breakdown under a pulse of about 100 ns, so no pulsed figure or margin is stated
-against the 4 V, and the item stands open in section 14. Each MIM on the zap's path is held to
+against the 4 V, and the item stands open in section 15. Each MIM on the zap's path is held to
 12 V against BVMIM of 15 V (esd_mim), and the idle primary diode below the 11.28 V at which the
 kit's diodevss model breaks down (esd_diode).
 
@@ -524,15 +524,45 @@ drawn for.
 
 ## 13. Behavioural model
 
-The Verilog-A model (model/lna.va, compiled by OpenVAF) holds the input impedance as a series R,
-L and C, a transconductance with a cubic term (i = gm v + g3 v^3, v across the input C), the
-output network (a series C into a parallel R, C and L) and an input noise voltage. The command
-bench "model" fits every parameter at each corner from ac, .noise and stepped-transient runs of
-the extracted amplifier, compiles the model, runs it in the same benches and prints its S21 error
-against the transistors at 5.25 GHz (at most 0.5 dB) and its IIP3. The fit makes the S21 at
-5.25 GHz agree by construction for a linear circuit, so the error checks the chain of fit, model
-and run (design notes, note 17). `make model CORNER=...` prints the fitted parameters. The
-following table gives both figures at each corner.
+### 13.1 Equations
+
+model/lna.va is a unilateral two-port with the IP's pins rfin, rfout, vdd, vss and pd, written
+for OpenVAF in continuous time (no absdelay, transition, cross or timer, which OpenVAF compiles
+but gets wrong). From rfin inwards:
+
+- Noise: a series voltage en in series at rfin and a shunt current in = iu + Ycor en from rfin to
+  vss, the two-port noise model, with S_en = 4 k T0 Rn, S_iu = 4 k T0 Gu and Ycor = Gcor + j Bcor
+  (the susceptance made by a derivative, so it holds at fnoise, 5.25 GHz). The noise factor with a
+  source admittance Ys is F = 1 + (Gu + Rn |Ys + Ycor|^2) / Gs, so Bopt = -Bcor,
+  Gopt^2 = Gu / Rn + Gcor^2 and Fmin = 1 + 2 Rn (Gopt + Gcor); the fit inverts these from the
+  transistors' NFmin, Rn and Yopt (the source-pull deck at the same corner).
+- Input: a shunt capacitance cp beside a series rin, lin, cin; vg is the voltage on cin. The four
+  are fitted to S11 over 5.15 to 5.35 GHz with the 50 ohm load and its 50 fF attached.
+- Phase: x = vg (1 - s tau) / (1 + s tau), a first-order all-pass on internal nodes.
+- Gain: a current gm g f(x) out of the output tank, with f(x) = x + a3 x^3 + a5 x^5 up to the
+  knee xm, the least x where f'(x) = 0, and f(xm) beyond it, so that the output is bounded. gm's
+  magnitude, its sign and tau make the model's S21 at 5.25 GHz the transistors' in magnitude and
+  phase. a3 puts the model's two-tone IIP3 (tones at 5.25 and 5.27 GHz, -30 dBm each) on the
+  transistors', and a5 its input P1dB on theirs, both solved together since a5 adds to IM3 at
+  the two-tone's level.
+- Output: a tank of rt, ct and lt in parallel, and cs in series to rfout, fitted to the output
+  impedance with the source's 50 ohm at the input. The reverse transfer is not modelled (S12 = 0).
+- Supply and power-down: a state s follows pd's logic level (0.5 vdd, 30 mV wide) through an RC
+  of twake; the gain is scaled by g = goff + (1 - goff) s and the vdd pin draws
+  ioff + (idd - ioff) s. twake puts the model's supply current within 5.6 % of its final value,
+  where its gain is 0.5 dB short, at the time the transistors' vdd current gets there after pd
+  falls. The reference current into iref is the chip's bias block's and is not in the model.
+
+### 13.2 Parameters and figures at each corner
+
+The model bench (command bench "model" of signoff/lna.toml, in CI at the four corners) runs the
+extracted amplifier (ac over the band and from 1 to 20 GHz, .noise with 25, 50 and 100 ohm
+sources, the source-pull deck, a two-tone of 55 ns, a compression sweep of 10 levels from -30 to
+0 dBm at 3 ns each in two transients of five levels side by side, and pd falling), fits the parameters, runs the model in the same decks and
+prints both. `make model` writes each corner's set to model/lna_CORNER.mod (generated files,
+committed), and the model_params row holds the fresh fit of every CI run to the committed set
+within 1 %. The first table gives the fitted parameters, the second the model's figures beside
+the transistors', with the project's rows on them.
 
 <!-- table model begin -->
 | Corner | S21, transistors (dB) | S21, model (dB) | S21 error at 5.25 GHz (dB) | S21 error over the band (dB) | NF, model (dB) | IIP3, model (dBm) |
@@ -545,7 +575,42 @@ following table gives both figures at each corner.
 Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 117 transistor fingers on the kit's RF device model (rfmode=1).
 <!-- table model end -->
 
-## 14. Open items
+### 13.3 Range of validity
+
+The model's S21 stays within 1 dB of the transistors' over the band that the table gives at each
+corner (model_valid_low and model_valid_high; the bench sweeps 1 to 20 GHz), and the model is
+not valid outside it. It holds small-signal S11 and S21 in magnitude and phase, NF with any
+source impedance at 5.25 GHz, the two-tone IIP3, the input P1dB and the idle and off currents.
+Above P1dB it compresses faster than the transistors: at 0 dBm in its output lies below theirs
+by the difference that the table gives (the model_bound row holds that it never lies above
+theirs by more than 1 dB up to 0 dBm). Its noise is white and referred to 5.25 GHz; its
+input impedance with pd high is the one with pd low; it has no reverse transfer and no supply
+rejection, and its wake-up is first order.
+
+### 13.4 Use
+
+model/example.sp runs the model at tt with ngspice and OpenVAF alone and prints the supply
+current, S21, S11 and NF at 5.25 GHz (`make example`, run in CI, which checks the printed
+figures against the model's equations within 0.05 dB). For another corner, include
+model/lna_CORNER.mod and name lna_CORNER on the instance (`nlna rfin rfout vdd vss pd lna_tt`).
+
+## 14. Views for the integrator
+
+`make sparams` writes build/touchstone/lna_CORNER.s2p at the four corners: the sparams bench's
+S-parameters from 0.1 to 40 GHz and the two-port noise block from 3.75 to 6.75 GHz (frequency,
+NFmin in dB, the magnitude and angle of the optimum source reflection, Rn / 50), fitted at each
+frequency to NF with eight source impedances (benches/noiseparams.sp, lna/noiseparams.py,
+lna/touchstone.py, extracted amplifier). A test reads such a file back with scikit-rf and gets
+the noise parameters that were written.
+
+lef/lna_core.lef and lef/lna_pad.lef are the LEF abstracts of the drawn blocks, written by
+layout/lef.py from the GDS (`make lef`): the block's size, each port's pin on the metal that
+carries its label, and every other shape of Metal1 to TopMetal2 as an obstruction. signoff's lef
+check holds them true of the layouts and its rebuilt check holds the committed files equal to the
+ones built in CI (signoff/lna_core.toml and signoff/lna_pad.toml).
+
+
+## 15. Open items
 
 The following table lists the items that stand open in signoff/pending, with their reasons.
 

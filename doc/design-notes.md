@@ -315,7 +315,7 @@ The model's IIP3 (-0.5 dBm at tt, model bench) is about 4 dB above the transisto
 test at tt (make iip3, extracted). The cubic term comes from single-tone compression. The
 transistors' IM3 is stronger, probably because the 20 MHz difference tone acts on the bias
 network and the source, which a memoryless cubic cannot hold. This was not run down further.
-Both figures meet the -10 dBm stretch row.
+Both figures meet the -10 dBm stretch row. Note 25 replaces this model and its fit.
 
 ## 18. The drain path broke the kit's current limits
 
@@ -460,3 +460,70 @@ entering at the label and at either end, and holds the worst. In the layout the 
 the inverter now joins the port over its full height and the Metal1 head grows from 0.9 to
 4.9 um. The worst item is then vdd's Metal2 at 0.74 of its limit, fed at its left end.
 
+
+## 25. The model misled a receiver designer
+
+The model as it landed met its one row, S21 at 5.25 GHz within 0.5 dB, by construction of its
+fit, and misled anyone who used it in a receiver simulation (design review of the drawn core,
+D3 to D7; review of revision 3, A4): its cubic term came from single-tone compression with the
+fifth order dropped, so its IIP3 and P1dB were optimistic, its output grew without bound above
+-1 dBm, its input impedance was the output-shorted one, its noise was one white voltage right
+only with a 50 ohm source, and its parameters were printed in a log only. The causes were a fit
+aimed at the one row and a single nonlinear mechanism that can't hold both the transistors'
+IIP3 and their P1dB, 11.8 dB apart where a cubic fixes 9.6 dB.
+
+The model was rebuilt (datasheet, section 13): the input fitted to S11 with the load attached,
+a complex transconductance whose phase an all-pass on internal nodes makes, the two-port noise
+model from the noise parameters, a fifth-order term beside the cubic one under a knee that
+bounds the output, the IP's pins with its idle and off currents and a wake-up RC, and per-corner
+parameter files. The model bench now runs a two-tone and a compression sweep of the extracted
+amplifier at every corner in CI and fits to them. Every new row is met at the four corners with
+margin (IIP3 within 0.15 dB, P1dB within 0.07 dB, NF within 0.0001 dB, S11 within 0.0008; model
+bench, extracted). Note 17's split of the input and the output is replaced.
+
+What the model still does not hold: above P1dB it compresses faster than the transistors (at
+0 dBm in its output lies 2.0 to 3.5 dB below theirs, which the model_bound row allows, since it
+bounds only an excess), it has no reverse transfer, and its noise is referred to 5.25 GHz.
+
+## 26. A series R, L, C held S11 only to 0.044
+
+The first rebuilt model took the input with the load attached as a series R, L and C from its
+value and slope at 5.25 GHz. Its S11 then missed the transistors' by 0.044 over the band at tt
+(limit 0.05) and the impedance by 9.5 %; the range over which its S21 stayed within 1 dB was
+4.48 to 7.13 GHz, short of the aim of 4 GHz. A least-squares fit of the same three elements to
+S11 over the band moved nothing (0.04436). The cause is the shape: the pad's 260 to 273 fF and
+Lg's gate-end capacitance sit at rfin in front of the series loop, and a series R, L, C can't
+hold a shunt C. A shunt cp beside the loop, the four fitted together to S11, brings the miss to
+0.0008 at tt (cp 465 fF, rin 24.1 ohm), the phase error over the band from 1.5 to 0.2 degrees and
+the range of validity to 2.96 to 14.7 GHz (model bench, tt, extracted).
+
+## 27. The fifth-order term moved the model's IIP3
+
+With a3 set from the transistors' intercept and a5 then set for their P1dB, the model's own
+two-tone read -3.13 dBm against the transistors' -2.85 dBm at tt (0.28 dB; model bench,
+extracted): at -30 dBm a tone, the fifth-order term adds about a tenth to the IM3 product. The
+fit now computes the model's two-tone products from its equations (two independent phases,
+every product of the two tones) and solves a3 and a5 together, in turns and then by least
+squares, so that both the intercept and the 1 dB point hold to 0.02 dB. The model's two-tone
+then reads within 0.15 dB of the transistors' at the four corners. For an expansive cubic term
+with a strong fifth-order one, a second pair shares the same intercept and 1 dB point; the fit
+takes the pair whose gains lie nearer the transistors' sweep (tests/test_model.py).
+
+## 28. A wake-up time constant from 63 % of the current's rise
+
+The first wake-up RC took twake as the time in which the transistors' vdd current covered 63 %
+of its rise after pd fell (108 ns at tt). The transistors' current rises late and then fast, so
+the model's gain reached 0.5 dB short of its final value at 310 ns, where the transistors'
+supply current was within 5.6 % of its final value at 196 ns. twake now puts the model's
+current, and with it its gain, within 5.6 % (0.5 dB of gain) at the transistors' time: 191 ns
+against 196 ns at tt (model bench, extracted).
+
+## 29. The first planted fault in the fit made the fit fail
+
+The planted fault meant for model_iip3_err first drove the fit's own two-tone with both tones'
+power (3 dB more) in each tone. At that drive the fifth-order term's IM3 alone exceeded the
+product that the intercept asked for, no cubic term could meet it, and the bench stopped with an
+error. A crash is not a catch, so the fault was changed: tones_as_sum refers the fit's intercept
+to the two tones' total power, 3 dB above each tone's. The fit then sets a cubic term about
+twice too large and the model's two-tone reads 2.9 dB below the transistors' at tt, which fails
+model_iip3_err (a copy of the tt run refitted with the patch).
