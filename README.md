@@ -59,8 +59,8 @@ current's tolerance, the layout and the model.
 | ip1db | Input 1 dB compression at 5.25 GHz | p1db | at least -22 dBm | > -18 (bound) | > -18 (bound) | > -18 (bound) | > -18 (bound) |
 | power | Supply power, idle, from a transient, reference branch included | function | at most 9.6 mW | 7.68 |  |  |  |
 | nf_typical | Noise figure at typical, highest over the band (stretch) | noise | at most 3 dB (stretch) | 2.10 |  |  |  |
-| iip3 | IIP3 from the behavioural model, tones at 5.25 and 5.27 GHz (stretch) | model | at least -10 dBm (stretch) | -0.02 | -2.56 | -2.40 | 1.94 |
-| model_s21 | Model S21 at 5.25 GHz against the transistors, absolute difference | model | at most 0.5 dB | 0.0017 | 0.0015 | 0.0017 | 0.0010 |
+| iip3 | IIP3 from the behavioural model, tones at 5.25 and 5.27 GHz (stretch) | model | at least -10 dBm (stretch) | -2.71 | -3.14 | -3.04 | -3.73 |
+| model_s21 | Model S21 at 5.25 GHz against the transistors, absolute difference | model | at most 0.5 dB | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 | function_typical | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, typical corner | function | at least 12 dB | 14.67 |  |  |  |
 | function | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, every corner | function | at least 12 dB | 14.67 | 14.27 | 13.57 | 15.18 |
 | s21_mismatch | S21 over the band, 10 fixed-seed mismatch samples at typical | sparams | at least 12 dB | 14.42 to 14.80 (10 samples) |  |  |  |
@@ -71,7 +71,16 @@ current's tolerance, the layout and the model.
 | pd_current | Supply current with pd high, VDD pin and reference branch, from a transient once settled | powerdown | at most 1 uA | 0.086 |  |  |  |
 | wake | Wake-up from pd falling until the core current stays within the change worth 0.5 dB of gain | powerdown | at most 1000 ns | 150 | 167 | 159 | 125 |
 | wake_gain | Tone gain while on less the tone gain at the wake-up time | powerdown | at most 0.5 dB | 0.42 | 0.47 | 0.48 | 0.41 |
-| model_gain | S21 of the behavioural model at 5.25 GHz, its parameters fitted to the extracted core at the same corner | model | at least 12 dB | 14.64 | 14.25 | 13.54 | 15.11 |
+| model_s11_err | Model S11 against the transistors', largest magnitude of the complex difference over 5.15 to 5.35 GHz, 50 ohm load attached | model | at most 0.05 | 0.0008 | 0.0006 | 0.0008 | 0.0008 |
+| model_phase_err | Model S21 phase against the transistors', largest difference over 5.15 to 5.35 GHz | model | at most 10 deg | 0.21 | 0.23 | 0.30 | 0.09 |
+| model_nf_err | Model NF against the transistors' at 5.25 GHz, largest difference with 25, 50 and 100 ohm sources | model | at most 0.3 dB | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| model_iip3_err | Model two-tone IIP3 against the transistors' (tones at 5.25 and 5.27 GHz, -30 dBm each), absolute difference | model | at most 1 dB | 0.139 | 0.136 | 0.134 | 0.145 |
+| model_p1db_err | Model input P1dB against the transistors' (10 levels from -30 to 0 dBm, 3 ns each, in two transients), absolute difference | model | at most 1 dB | 0.072 | 0.074 | 0.074 | 0.062 |
+| model_bound | Model output power above the transistors', largest over the compression sweep's levels up to 0 dBm in | model | at most 1 dB | 0.065 | 0.034 | 0.027 | 0.081 |
+| model_valid_low | Lower edge of the band around 5.25 GHz over which the model's S21 stays within 1 dB of the transistors' | model | at most 4 GHz | 2.96 | 3.02 | 3.34 | 2.47 |
+| model_valid_high | Upper edge of the same band, the model's range of validity (swept to 20 GHz) | model | at least 7 GHz | 14.73 | 15.19 | 16.33 | 14.24 |
+| model_params | The fresh fit against the committed model/lna_CORNER.mod, largest difference of a parameter (a floor where a value may pass zero) | model | at most 1 % | 0.00000 | 0.00000 | 0.00000 | 0.00000 |
+| model_gain | S21 of the behavioural model at 5.25 GHz, its parameters fitted to the extracted core at the same corner | model | at least 12 dB | 14.80 | 14.44 | 13.73 | 15.27 |
 | esd_vgs | M1's and M2's gate-source voltage, largest over four 2 kV HBM zaps into rfin (against vss and vdd, both polarities), unpowered | esd | at most 4 V | 3.39 |  |  |  |
 | esd_mim | Voltage across Cin, Cex, Cg2 and Cdec, largest over the four zaps | esd | at most 12 V | 6.52 |  |  |  |
 | esd_diode | Reverse voltage of the idle primary diode, largest over the four zaps | esd | at most 11.28 V | 8.29 |  |  |  |

@@ -110,16 +110,16 @@ folder under build/datasheet.
 <!-- table runs begin -->
 | Run | Time (s) |
 |---|---|
-| `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` | 971 |
-| `signoff sim benches/datasheet.toml sparams noise --corner tt --samples 10 -j 2 --out build/datasheet/mismatch` | 64 |
-| `signoff sim benches/datasheet.toml p1db_long --corner tt,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet/p1db_long` | 773 |
-| `signoff sim benches/datasheet.toml sparams_iref --corner ss_hot_iref160,ss_hot_iref240 --samples 0 -j 2 --out build/datasheet/iref` | 21 |
-| `signoff sim benches/datasheet.toml powerdown --corner ff_hot_hv --samples 0 -j 2 --out build/datasheet/powerdown_hot` | 110 |
+| `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` | 1087 |
+| `signoff sim benches/datasheet.toml sparams noise --corner tt --samples 10 -j 2 --out build/datasheet/mismatch` | 84 |
+| `signoff sim benches/datasheet.toml p1db_long --corner tt,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet/p1db_long` | 788 |
+| `signoff sim benches/datasheet.toml sparams_iref --corner ss_hot_iref160,ss_hot_iref240 --samples 0 -j 2 --out build/datasheet/iref` | 23 |
+| `signoff sim benches/datasheet.toml powerdown --corner ff_hot_hv --samples 0 -j 2 --out build/datasheet/powerdown_hot` | 106 |
 | `signoff sim signoff/lna.toml budget --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/budget --schematic` | 2 |
-| `signoff sim benches/datasheet.toml esd --corner tt --samples 0 -j 2 --out build/datasheet/esd` | 129 |
-| `signoff sim benches/datasheet.toml padcap --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/padcap` | 6 |
-| `signoff run signoff/lna_core.toml -j 2` | 48 |
-| `signoff run signoff/lna_pad.toml -j 2` | 42 |
+| `signoff sim benches/datasheet.toml esd --corner tt --samples 0 -j 2 --out build/datasheet/esd` | 120 |
+| `signoff sim benches/datasheet.toml padcap --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/padcap` | 5 |
+| `signoff run signoff/lna_core.toml -j 2` | 42 |
+| `signoff run signoff/lna_pad.toml -j 2` | 50 |
 <!-- table runs end -->
 
 The following table gives every row of the sign-off configuration with its limit and its figure
@@ -137,8 +137,8 @@ names fewer corners is stated there only. The mismatch rows give the range over 
 | ip1db | Input 1 dB compression at 5.25 GHz | p1db | at least -22 dBm | > -18 (bound) | > -18 (bound) | > -18 (bound) | > -18 (bound) |
 | power | Supply power, idle, from a transient, reference branch included | function | at most 9.6 mW | 7.68 |  |  |  |
 | nf_typical | Noise figure at typical, highest over the band (stretch) | noise | at most 3 dB (stretch) | 2.10 |  |  |  |
-| iip3 | IIP3 from the behavioural model, tones at 5.25 and 5.27 GHz (stretch) | model | at least -10 dBm (stretch) | -0.02 | -2.56 | -2.40 | 1.94 |
-| model_s21 | Model S21 at 5.25 GHz against the transistors, absolute difference | model | at most 0.5 dB | 0.0017 | 0.0015 | 0.0017 | 0.0010 |
+| iip3 | IIP3 from the behavioural model, tones at 5.25 and 5.27 GHz (stretch) | model | at least -10 dBm (stretch) | -2.71 | -3.14 | -3.04 | -3.73 |
+| model_s21 | Model S21 at 5.25 GHz against the transistors, absolute difference | model | at most 0.5 dB | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 | function_typical | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, typical corner | function | at least 12 dB | 14.67 |  |  |  |
 | function | Transient gain at 5.25 GHz, -30 dBm, after power-up through the bond wire, every corner | function | at least 12 dB | 14.67 | 14.27 | 13.57 | 15.18 |
 | s21_mismatch | S21 over the band, 10 fixed-seed mismatch samples at typical | sparams | at least 12 dB | 14.42 to 14.80 (10 samples) |  |  |  |
@@ -149,7 +149,16 @@ names fewer corners is stated there only. The mismatch rows give the range over 
 | pd_current | Supply current with pd high, VDD pin and reference branch, from a transient once settled | powerdown | at most 1 uA | 0.086 |  |  |  |
 | wake | Wake-up from pd falling until the core current stays within the change worth 0.5 dB of gain | powerdown | at most 1000 ns | 150 | 167 | 159 | 125 |
 | wake_gain | Tone gain while on less the tone gain at the wake-up time | powerdown | at most 0.5 dB | 0.42 | 0.47 | 0.48 | 0.41 |
-| model_gain | S21 of the behavioural model at 5.25 GHz, its parameters fitted to the extracted core at the same corner | model | at least 12 dB | 14.64 | 14.25 | 13.54 | 15.11 |
+| model_s11_err | Model S11 against the transistors', largest magnitude of the complex difference over 5.15 to 5.35 GHz, 50 ohm load attached | model | at most 0.05 | 0.0008 | 0.0006 | 0.0008 | 0.0008 |
+| model_phase_err | Model S21 phase against the transistors', largest difference over 5.15 to 5.35 GHz | model | at most 10 deg | 0.21 | 0.23 | 0.30 | 0.09 |
+| model_nf_err | Model NF against the transistors' at 5.25 GHz, largest difference with 25, 50 and 100 ohm sources | model | at most 0.3 dB | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| model_iip3_err | Model two-tone IIP3 against the transistors' (tones at 5.25 and 5.27 GHz, -30 dBm each), absolute difference | model | at most 1 dB | 0.139 | 0.136 | 0.134 | 0.145 |
+| model_p1db_err | Model input P1dB against the transistors' (10 levels from -30 to 0 dBm, 3 ns each, in two transients), absolute difference | model | at most 1 dB | 0.072 | 0.074 | 0.074 | 0.062 |
+| model_bound | Model output power above the transistors', largest over the compression sweep's levels up to 0 dBm in | model | at most 1 dB | 0.065 | 0.034 | 0.027 | 0.081 |
+| model_valid_low | Lower edge of the band around 5.25 GHz over which the model's S21 stays within 1 dB of the transistors' | model | at most 4 GHz | 2.96 | 3.02 | 3.34 | 2.47 |
+| model_valid_high | Upper edge of the same band, the model's range of validity (swept to 20 GHz) | model | at least 7 GHz | 14.73 | 15.19 | 16.33 | 14.24 |
+| model_params | The fresh fit against the committed model/lna_CORNER.mod, largest difference of a parameter (a floor where a value may pass zero) | model | at most 1 % | 0.00000 | 0.00000 | 0.00000 | 0.00000 |
+| model_gain | S21 of the behavioural model at 5.25 GHz, its parameters fitted to the extracted core at the same corner | model | at least 12 dB | 14.80 | 14.44 | 13.73 | 15.27 |
 | esd_vgs | M1's and M2's gate-source voltage, largest over four 2 kV HBM zaps into rfin (against vss and vdd, both polarities), unpowered | esd | at most 4 V | 3.39 |  |  |  |
 | esd_mim | Voltage across Cin, Cex, Cg2 and Cdec, largest over the four zaps | esd | at most 12 V | 6.52 |  |  |  |
 | esd_diode | Reverse voltage of the idle primary diode, largest over the four zaps | esd | at most 11.28 V | 8.29 |  |  |  |
@@ -272,16 +281,14 @@ to it, and runs the same two-tone on the model; the model_iip3_err row holds the
 The following table gives both at each corner.
 
 <!-- table iip3 begin -->
-| Corner | IIP3, model, sign-off run (dBm) | IIP3, model, make iip3 (dBm) | IIP3, transistor two-tone (dBm) |
-|---|---|---|---|
-| tt | -0.02 | -0.02 | -2.85 |
-| ss_cold | -2.56 |  | not run |
-| ss_hot | -2.40 |  | not run |
-| ff_cold | 1.94 |  | not run |
+| Corner | IIP3, transistors (dBm) | IIP3, model (dBm) | Difference (dB) | Limit of the difference |
+|---|---|---|---|---|
+| tt | -2.85 | -2.71 | 0.14 | at most 1 dB |
+| ss_cold | -3.27 | -3.14 | 0.14 | at most 1 dB |
+| ss_hot | -3.17 | -3.04 | 0.13 | at most 1 dB |
+| ff_cold | -3.87 | -3.73 | 0.15 | at most 1 dB |
 
-Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 117 transistor fingers on the kit's RF device model (rfmode=1).
-
-make iip3: build/iip3/model/spec/model/tt/command.log (the model bench at tt) and build/iip3/twotone/spec/twotone/tt/post.log (benches/twotone.sp, extracted core, -30 dBm a tone, 100 ns after 10 ns of settling).
+Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 117 transistor fingers on the kit's RF device model (rfmode=1). Two tones at 5.25 and 5.27 GHz, -30 dBm each, 50 ns after 5 ns; the transistors' run is the extracted amplifier's, inside the model bench.
 <!-- table iip3 end -->
 
 ## 8. Stability
@@ -565,14 +572,56 @@ within 1 %. The first table gives the fitted parameters, the second the model's 
 the transistors', with the project's rows on them.
 
 <!-- table model begin -->
-| Corner | S21, transistors (dB) | S21, model (dB) | S21 error at 5.25 GHz (dB) | S21 error over the band (dB) | NF, model (dB) | IIP3, model (dBm) |
-|---|---|---|---|---|---|---|
-| tt | 14.64 | 14.64 | 0.0017 | 0.035 | 2.02 | -0.02 |
-| ss_cold | 14.25 | 14.25 | 0.0015 | 0.041 | 1.71 | -2.56 |
-| ss_hot | 13.54 | 13.54 | 0.0017 | 0.044 | 2.53 | -2.40 |
-| ff_cold | 15.11 | 15.11 | 0.0010 | 0.032 | 1.57 | 1.94 |
+| Parameter | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| cp (fF) | 464.6 | 445.0 | 470.9 | 448.6 |
+| rin (ohm) | 24.11 | 23.65 | 22.64 | 25.08 |
+| lin (nH) | 2.372 | 2.382 | 2.340 | 2.449 |
+| cin (fF) | 497.3 | 507.4 | 517.5 | 471.9 |
+| gm (mS) | 78.58 | 75.04 | 70.73 | 81.11 |
+| tau (ps) | 7.72 | 8.19 | 7.65 | 8.11 |
+| a3 (1/V^2) | -7.61 | -9.03 | -8.86 | -9.00 |
+| a5 (1/V^4) | -794 | -504 | -458 | -866 |
+| cs (fF) | 598.4 | 656.9 | 661.5 | 536.0 |
+| rt (ohm) | 132.3 | 141.0 | 134.3 | 130.2 |
+| ct (fF) | 1403 | 1434 | 1446 | 1357 |
+| lt (nH) | 0.542 | 0.547 | 0.547 | 0.537 |
+| rn (ohm) | 12.80 | 10.37 | 16.00 | 9.83 |
+| gu (mS) | 4.091 | 3.284 | 5.572 | 2.953 |
+| gcor (mS) | 4.623 | 4.799 | 5.344 | 4.254 |
+| bcor (mS) | 4.822 | 3.654 | 3.948 | 4.880 |
+| idd (mA) | 5.996 | 5.320 | 5.565 | 6.395 |
+| ioff (nA) | 69.18 | 0.13 | 83.86 | 18.00 |
+| goff | 0.00525 | 0.00549 | 0.00596 | 0.00480 |
+| twake (ns) | 67.9 | 83.1 | 80.8 | 56.0 |
 
-Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 117 transistor fingers on the kit's RF device model (rfmode=1).
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| S21 at 5.25 GHz, transistors (dB) | 14.80 | 14.44 | 13.73 | 15.27 |
+| S21 at 5.25 GHz, model (dB) | 14.80 | 14.44 | 13.73 | 15.27 |
+| model_s21: S21 error at 5.25 GHz (dB, at most 0.5) | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| S21 error over the band (dB) | 0.017 | 0.015 | 0.016 | 0.018 |
+| model_phase_err: S21 phase error over the band (deg, at most 10) | 0.21 | 0.23 | 0.30 | 0.09 |
+| model_s11_err: S11 error over the band (at most 0.05) | 0.0008 | 0.0006 | 0.0008 | 0.0008 |
+| model_valid_low: S21 within 1 dB from (GHz, at most 4) | 2.96 | 3.02 | 3.34 | 2.47 |
+| model_valid_high: S21 within 1 dB up to (GHz, at least 7) | 14.73 | 15.19 | 16.33 | 14.24 |
+| NF, 25 ohm source, transistors (dB) | 2.42 | 2.06 | 2.94 | 1.93 |
+| NF, 25 ohm source, model (dB) | 2.42 | 2.06 | 2.94 | 1.93 |
+| NF, 100 ohm source, transistors (dB) | 2.34 | 1.96 | 2.92 | 1.81 |
+| NF, 100 ohm source, model (dB) | 2.34 | 1.96 | 2.92 | 1.81 |
+| model_nf_err: NF error, 25, 50 and 100 ohm (dB, at most 0.3) | 0.000 | 0.000 | 0.000 | 0.000 |
+| model_iip3_err: IIP3 error (dB, at most 1) | 0.14 | 0.14 | 0.13 | 0.15 |
+| Input P1dB, transistors (dBm) | -14.84 | -14.40 | -14.22 | -15.49 |
+| Input P1dB, model (dBm) | -14.76 | -14.33 | -14.15 | -15.43 |
+| model_p1db_err: P1dB error (dB, at most 1) | 0.07 | 0.07 | 0.07 | 0.06 |
+| Output at 0 dBm in, transistors (dBm) | 3.82 | 3.08 | 2.98 | 4.31 |
+| Output at 0 dBm in, model (dBm) | 0.93 | 1.06 | 0.51 | 0.83 |
+| model_bound: model output above the transistors' to 0 dBm (dB, at most 1) | 0.07 | 0.03 | 0.03 | 0.08 |
+| Supply current within 5.6 % after pd falls, transistors (ns) | 196 | 240 | 233 | 161 |
+| Same, model (ns) | 191 | 233 | 227 | 158 |
+| model_params: fresh fit against model/lna_CORNER.mod (%, at most 1) | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+
+Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 117 transistor fingers on the kit's RF device model (rfmode=1). The model bench includes the pad's own extraction (build/pex/lna_pad.spice, layout/pad_extract.py). Parameters: the fresh fit of each run (lna_CORNER.mod in its run folder), which the model_params row holds to the committed model/lna_CORNER.mod.
 <!-- table model end -->
 
 ### 13.3 Range of validity
@@ -585,7 +634,8 @@ Above P1dB it compresses faster than the transistors: at 0 dBm in its output lie
 by the difference that the table gives (the model_bound row holds that it never lies above
 theirs by more than 1 dB up to 0 dBm). Its noise is white and referred to 5.25 GHz; its
 input impedance with pd high is the one with pd low; it has no reverse transfer and no supply
-rejection, and its wake-up is first order.
+rejection, and its wake-up is first order. It assumes the supply on: its gain and current do not
+follow the level of vdd, which sets only pd's threshold.
 
 ### 13.4 Use
 
@@ -618,10 +668,9 @@ The following table lists the items that stand open in signoff/pending, with the
 | Item | Reason |
 |---|---|
 | `kit_rules` | tool: the kit's KLayout deck, which signoff's drc runs, reports no spacing between two lines that are both wide (two MIM bottom plates 0.4 um apart pass) and passes LU.b when any part of a device's N+ active lies within 20 um of a tie; layout/rules.py measures both rules on build/gds/lna_core.gds and build/gds/lna_pad.gds in .ci/run and fails CI on a miss |
-| `lna:faults:ld_on_vdd` | a listed miss: with the drain coil's supply end on vcore, S21 on the extracted blocks falls to 12.33 dB at ss_hot (13.37 dB without the fault), 0.33 dB above the row, so no row fails; on the schematic the same patch failed S21 at three corners. The planted circuit faults coils_swapped, rgate_decimal and clamp_gate_grounded stand beside it |
+| `lna:faults:ld_on_vdd` | a listed miss: with the drain coil's supply end on vcore, S21 on the extracted blocks falls to 12.34 dB at ss_hot (13.41 dB without the fault), 0.34 dB above the row, so no row fails; on the schematic the same patch failed S21 at three corners. The planted circuit faults coils_swapped, rgate_decimal and clamp_gate_grounded stand beside it |
 | `esd_oxide_reference` | not stated yet: the pulsed breakdown of the 2.45 nm gate oxide that the esd_vgs row's 4 V is held against; the SG13G2 Process Specification gives the thickness (section 2.16) and VGS <= 1.65 V at 125 C (section 2.1) but no pulsed figure, no document here gives one, and none is typed in from a source that was not read |
 | `em_single_cuts` | not fixed yet: the reference path rises to the iref port through one TopVia1 and vss reaches its port through one TopVia2; each carries its current within the limit, but the current measure reads the path open with that cut lost (design review of the electromigration repair, D14, for the other paths); each of M2's drain strips also rises through one TopVia1 of its own |
-| `model_fidelity` | not built yet: the behavioural model's IIP3, P1dB, output bound, input impedance, noise with other sources and delivered parameters (design review of the drawn core, D3 to D7; review of revision 3, A4) |
 
 Read from signoff/pending.
 <!-- table pending end -->

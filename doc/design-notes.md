@@ -527,3 +527,17 @@ error. A crash is not a catch, so the fault was changed: tones_as_sum refers the
 to the two tones' total power, 3 dB above each tone's. The fit then sets a cubic term about
 twice too large and the model's two-tone reads 2.9 dB below the transistors' at tt, which fails
 model_iip3_err (a copy of the tt run refitted with the patch).
+
+## 30. The model bench's transients made the fault runs too long
+
+signoff reruns a planted fault's row at the four corners one after another (-j 1), so each fault
+on a model row costs four runs of the model bench. With a compression sweep of 13 levels in one
+transient of 39 ns and a two-tone of 55 ns side by side, a corner took 3.3 to 5.7 minutes under
+load and the fault tones_as_sum 998 s (`signoff run signoff/lna.toml --only faults`, with other
+runs beside it), which with the main run would have passed the 30 minutes that CI aims at. Two
+cheaper ways were weighed. A step of 8 ps instead of 4 ps moved the transistors' IIP3 by 0.34 dB
+and their P1dB by 0.55 dB at tt (extracted), too much for rows of 1 dB; it was dropped. The sweep
+now has 10 levels (-30, -20 to -10 in 2 dB steps, -7, -4 and 0 dBm) in two transients of five
+levels side by side, each from the operating point. The transistors' P1dB at tt read -14.836 dBm
+on both sweeps, and the two-tone of 55 ns is now the longest run of a corner (model bench, make
+model, four corners side by side in 4.3 minutes).

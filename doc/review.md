@@ -121,7 +121,7 @@ whole of .ci/run on the redrawn core (packages, coils, layout, the kit-rule scri
 current-density measure, the tests and both sign-off runs) took 542 s in a fresh clone with an
 empty HOME on 8 cores; it prints its time at its end. Outside CI, `make crossings` took about
 23 minutes up to the p1db time-out at ff_hot_lv and 21 minutes more for the benches after it,
-`make datasheet` 36 minutes with `make iip3`, `make gateline` 3 minutes and `make currents`
+`make datasheet` 36 minutes with `make iip3` (38.6 minutes with the model bench in its corner run, which replaces `make iip3`), `make gateline` 3 minutes and `make currents`
 6 seconds.
 
 The ESD bench took 109 to 123 s at tt on the extracted blocks (its four transients in one
@@ -212,3 +212,36 @@ does, and the zaps' figures are read from the transients that follow.
 
 Not checked: the charged-device model, zaps into the other pins, and the protection at corners
 other than tt, apart from the crossings of section 1.
+
+## 7. The behavioural model at the crossings
+
+The model bench was run at the four crossings of section 1 (`signoff sim benches/crossings.toml
+model --corner ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs --samples 0 -j 4 --out
+build/crossings_model`, extracted amplifier, 4.0 minutes for the four side by side). It fits
+the model afresh at each crossing and compares it with the transistors there; no parameter file
+is committed for a crossing, so each run ends with the error that model/lna_CROSSING.mod is
+missing, after printing its figures, and the model_params and model_gain rows read "not
+measured" there. Every other model row is met at each crossing.
+
+| Figure | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|
+| S21 at 5.25 GHz, transistors (dB) | 15.25 | 14.11 | 13.65 | 15.37 |
+| S11 error over the band | 0.0006 | 0.0011 | 0.0009 | 0.0007 |
+| S21 phase error over the band (deg) | 0.22 | 0.14 | 0.11 | 0.28 |
+| S21 within 1 dB, from (GHz) | 2.85 | 2.88 | 2.75 | 3.13 |
+| S21 within 1 dB, up to (GHz) | 12.41 | 18.44 | 18.35 | 12.05 |
+| NF error, 25, 50 and 100 ohm (dB) | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| IIP3, transistors (dBm) | -0.71 | -5.54 | -3.81 | -2.55 |
+| IIP3 error (dB) | 0.14 | 0.14 | 0.14 | 0.15 |
+| Input P1dB, transistors (dBm) | -13.58 | -16.05 | -14.98 | -14.94 |
+| P1dB error (dB) | 0.04 | 0.07 | 0.08 | 0.06 |
+| Model output above the transistors' to 0 dBm (dB) | 0.08 | 0.02 | 0.03 | 0.10 |
+| Supply current within 5.6 % after pd falls, transistors / model (ns) | 240 / 234 | 156 / 152 | 163 / 159 | 231 / 226 |
+
+The planted fault tones_as_sum was run alone on the version before the compression sweep was
+cut to 10 levels (`signoff run signoff/lna.toml --only faults`, with other runs beside it): it
+failed model_iip3_err with the model's IIP3 2.91 to 2.92 dB off the transistors' at the four
+corners. In the same run rgate_decimal made the model bench stop with an error, since the input
+impedance under the fault had no series R, L, C at 5.25 GHz to start the input fit from; the fit
+now starts elsewhere when that happens (tests/test_model.py), and refitted on that run's files
+the model reads S21 8.49 dB at ss_hot, below the model_gain row.
