@@ -211,8 +211,8 @@ make test         # the known-answer tests of the measurement code (pytest)
 Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that
 everything that failed stands in signoff/pending. The drawn core and the drawn pad sign off
 (`SIGNOFF PASS`); the whole amplifier reads `SIGNOFF OPEN`, because the planted fault ld_on_vdd
-does not move a row on the extracted blocks and stands as a listed miss. Every one of its 22
-rows passes, and its other faults are caught (.ci/run in a fresh clone). `--release`, which
+does not move a row on the extracted blocks and stands as a listed miss. Every one of its 31
+rows passes, and its other faults are caught (.ci/run in a fresh clone, 1103 s on 8 cores). `--release`, which
 admits no open item, was not run on this version; it would fail on that listed fault.
 
 Single benches at one corner, at its own supply and temperature unless VDD (V) or TEMP (C) is

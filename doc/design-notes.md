@@ -540,4 +540,5 @@ and their P1dB by 0.55 dB at tt (extracted), too much for rows of 1 dB; it was d
 now has 10 levels (-30, -20 to -10 in 2 dB steps, -7, -4 and 0 dBm) in two transients of five
 levels side by side, each from the operating point. The transistors' P1dB at tt read -14.836 dBm
 on both sweeps, and the two-tone of 55 ns is now the longest run of a corner (model bench, make
-model, four corners side by side in 4.3 minutes).
+model, four corners side by side in 4.3 minutes). `.ci/run` then took 1103 s in a fresh clone, 514 s of it
+for the faults.

@@ -129,7 +129,11 @@ run, alongside other runs), `make sensitivity` 2.1 minutes for its 28 runs with 
 and `signoff run signoff/lna_pad.toml` 28 to 44 s. With the pad and the clamps in place the
 datasheet's corner run took 1138 s and its longer compression sweep 825 s, with the crossings
 running beside them. `.ci/run` in a fresh clone beside shared/, with an empty HOME, took 521 s on 8
-cores with nothing else running (705 s in an earlier clone with other runs beside it).
+cores with nothing else running (705 s in an earlier clone with other runs beside it). With the
+model bench in CI (its transistor runs at the four corners, and the planted faults rgate_decimal
+and tones_as_sum rerunning it at the four corners one after another), `.ci/run` took 1103 s in a
+fresh clone beside shared/ with an empty HOME and nothing else running: 495 s for the spec rows
+of signoff/lna.toml and 514 s for its faults.
 
 ## 5. Sensitivity of the match
 
