@@ -155,7 +155,7 @@ The following table lists the IP's pins (subcircuit lna in netlist/lna.sp).
 | rfin | input | a pad, protected in lna_pad | RF input, 50 ohm, 5.15 to 5.35 GHz |
 | rfout | output | the mixer, on the die | RF output into 50 ohm with 50 fF |
 | vdd | supply | a pad, through the 1 nH bond wire | 1.08 to 1.32 V, rising in 10 us or longer |
-| vss | ground | a pad | ground and substrate |
+| vss | ground | a pad, bonded to the board's ground with low inductance (several wires or down-bonds); every figure here has none, and one bond wire's inductance there takes K below 1 | ground and substrate |
 | iref | input | the bias block, on the die | 200 uA reference current into the replica Mb |
 | pd | input | the chip's logic, on the die | power-down, active high, CMOS levels from vdd |
 

@@ -74,7 +74,7 @@ The following table lists the pins of the amplifier (subcircuit lna in netlist/l
 | rfin | input | a pad, protected in lna_pad | RF input, 50 ohm, 5.15 to 5.35 GHz |
 | rfout | output | the mixer, on the die | RF output into 50 ohm with 50 fF beside it |
 | vdd | supply | a pad, through the 1 nH bond wire | 1.08 to 1.32 V, rising in 10 us or longer |
-| vss | ground | a pad | ground and substrate |
+| vss | ground | a pad, bonded to the board's ground with low inductance (several wires or down-bonds); every figure here has none, and one bond wire's inductance there takes K below 1 | ground and substrate |
 | iref | input | the bias block, on the die | 200 uA reference current into the replica Mb |
 | pd | input | the chip's logic, on the die | power-down, active high, CMOS levels from VDD |
 
@@ -96,6 +96,7 @@ The amplifier is specified and simulated under the following conditions.
 | Source and load | 50 ohm at both ports |
 | Load beside the output port | 50 fF (the next stage) |
 | Band | 5.15 to 5.35 GHz, 5.25 GHz centre |
+| Ground | the die's vss on the board's ground with no inductance between; one bond wire's inductance there takes K below 1 |
 
 The sign-off corners are tt (typical process, 1.2 V, 27 C), ss_cold (slow, 1.08 V, -40 C),
 ss_hot (slow, 1.08 V, 85 C) and ff_cold (fast, 1.32 V, -40 C). Resistors and capacitors are at
