@@ -17,7 +17,7 @@ SIM     = signoff sim $(CONFIG)
 AT  = --corner $(CORNER) $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP)) --samples 0
 RUN = $(CORNER)$(if $(VDD),_$(VDD)V)$(if $(TEMP),_$(TEMP)C)
 
-.PHONY: all setup coils sparams touchstone example nf budget sourcepull p1db function supply powerdown esd model crossings currents gateline sensitivity datasheet test signoff clean
+.PHONY: all setup coils sparams touchstone example nf budget sourcepull p1db function supply powerdown esd model model_sets model_corners crossings currents gateline sensitivity datasheet test signoff clean
 
 COILS = netlist/coils.sp
 
@@ -96,17 +96,34 @@ esd: $(COILS) layout
 
 # behavioural model: the model bench at the four sign-off corners, then the
 # fitted sets into model/lna_CORNER.mod (generated files, committed). The bench
-# fails where a committed set differs from its fresh fit, so its exit is not
-# what decides here: each corner's fresh set must have been written.
+# fails where a committed set differs from its fresh fit or is missing, so its
+# exit is not what decides here: each corner's fresh set must have been written.
+# make model_sets does the same at the nine other corners of the specification's
+# ranges, from benches/crossings.toml (outside CI, 9 minutes)
 MODEL_CORNERS = tt ss_cold ss_hot ff_cold
-model: $(COILS) layout
-	rm -rf build/model
-	-signoff sim $(CONFIG) model --corner $(subst $(space),$(COMMA),$(MODEL_CORNERS)) --samples 0 -j 4 \
-	    --out build/model
-	for corner in $(MODEL_CORNERS); do \
-	    cp build/model/spec/model/$$corner/lna_$$corner.mod model/lna_$$corner.mod || exit 1; \
+MODEL_CROSSINGS = ss_cold_hv ss_hot_hv ff_cold_lv ff_hot_lv ff_hot_hv tt_cold_lv tt_cold_hv tt_hot_lv tt_hot_hv
+# $(call fit_sets,CONFIG,CORNERS,OUT)
+define fit_sets
+	rm -rf $(3)
+	-signoff sim $(1) model --corner $(subst $(space),$(COMMA),$(strip $(2))) --samples 0 -j 4 --out $(3)
+	for corner in $(2); do \
+	    cp $(3)/spec/model/$$corner/lna_$$corner.mod model/lna_$$corner.mod || exit 1; \
 	done
-	@echo "model/lna_*.mod written; the committed sets now equal the fresh fits"
+	@echo "model/lna_*.mod written at $(2); the committed sets now equal the fresh fits"
+endef
+
+model: $(COILS) layout
+	$(call fit_sets,$(CONFIG),$(MODEL_CORNERS),build/model)
+
+model_sets: $(COILS) layout
+	$(call fit_sets,benches/crossings.toml,$(MODEL_CROSSINGS),build/model_sets)
+
+# every model row, model_s21 among them, at those nine corners against their
+# committed sets (outside CI, 9 minutes): fails while a corner has no set
+model_corners: $(COILS) layout
+	signoff sim benches/crossings.toml model --corner $(subst $(space),$(COMMA),$(MODEL_CROSSINGS)) \
+	    --samples 0 -j 2 --out build/model_corners > build/model_corners.log 2>&1; \
+	    status=$$?; grep -E '^(row |SIGNOFF|Not a sign-off)' build/model_corners.log; exit $$status
 
 # the model in a plain ngspice deck with OpenVAF and nothing of the kit:
 # S21, S11 and NF at 5.25 GHz at tt

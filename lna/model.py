@@ -2,12 +2,14 @@
 # model.py  behavioural model fitted to the extracted amplifier
 # ----------------------------------------------------------------------------
 """Command bench of the Verilog-A model (model/lna.va). At one corner it runs
-the extracted amplifier (small signal over the band and from 1 to 12 GHz,
+the extracted amplifier (small signal over the band and from 1 to 20 GHz,
 noise with three sources and a source pull, a two-tone, a compression sweep
 to 0 dBm, power-down and wake-up), fits the model's parameters to those runs,
 runs the model in the same decks, and prints the model's figures beside the
 transistors'. It writes the fitted set as lna_CORNER.mod in its run folder
-and compares it with the committed model/lna_CORNER.mod."""
+and compares it with the committed model/lna_CORNER.mod. The model's S21 at
+5.25 GHz, the model_s21 row, is that of the committed set, as a user takes
+it, in the same ac deck: where no set is committed the row has no figure."""
 
 import argparse
 import concurrent.futures
@@ -248,6 +250,14 @@ def at_f0(freq, values, f0=F0_HZ):
     if abs(freq[index] - f0) > 1.0:
         raise MeasurementError(f"no sweep point at {f0 / 1e9:g} GHz")
     return np.asarray(values)[index]
+
+
+def s21_error_db(freq, reference, other, f0=F0_HZ):
+    """Difference in dB of the magnitudes of two transfers at f0, in either order."""
+    reference, other = complex(at_f0(freq, reference, f0)), complex(at_f0(freq, other, f0))
+    if reference == 0 or other == 0 or not (np.isfinite(reference) and np.isfinite(other)):
+        raise MeasurementError(f"a zero or non-finite transfer at {f0 / 1e9:g} GHz")
+    return float(abs(20 * np.log10(abs(other) / abs(reference))))
 
 
 def band_error_db(reference, other):
@@ -690,6 +700,20 @@ def read_parameter_file(path):
     if not path.is_file():
         raise MeasurementError(f"{path}: missing (make model writes it)")
     return parse_parameters(path.read_text(), path)
+
+
+def committed_set(corner, folder=MODEL_FOLDER):
+    """The text of the committed folder/lna_CORNER.mod, or None where there is none;
+    a garbled set, or one whose card is not lna_CORNER, fails."""
+    path = Path(folder) / f"lna_{corner}.mod"
+    if not path.is_file():
+        return None
+    text = path.read_text()
+    parse_parameters(text, path)
+    cards = re.findall(r"^\.model\s+(\S+)\s+lna\s*$", text, re.IGNORECASE | re.MULTILINE)
+    if cards != [f"lna_{corner}"]:
+        raise MeasurementError(f"{path}: no single card .model lna_{corner} lna")
+    return text
 
 
 def parameter_drift(fresh, committed):
@@ -1137,13 +1161,15 @@ def measure(work, corner):
     pins = subckt_pins(amplifier_text)
 
     extracted, behavioural, empty = work / "extracted", work / "model", work / "bench"
-    for folder in (extracted, behavioural, empty):
+    kept = work / "committed"
+    for folder in (extracted, behavioural, empty, kept):
         folder.mkdir(parents=True, exist_ok=True)
     (extracted / "lna.sp").write_text(amplifier_text)
     spiceinit(extracted)
     osdi = compile_model(behavioural)
     spiceinit(behavioural, osdi.name)
     spiceinit(empty)
+    spiceinit(kept, osdi)
 
     # the empty bench, then the transistors: the two transients beside the rest
     (empty / "lna.sp").write_text(model_wrapper(pins))
@@ -1170,20 +1196,30 @@ def measure(work, corner):
     text = parameter_file(parameters, corner)
     (work / f"lna_{corner}.mod").write_text(text)
 
-    # the model in the same decks
+    # the model in the same decks, and the committed set, where there is one, in the ac deck
     (behavioural / f"lna_{corner}.mod").write_text(text)
     (behavioural / "lna.sp").write_text(model_wrapper(pins, f"lna_{corner}"))
     model_jobs = decks(behavioural, [header, behavioural / f"lna_{corner}.mod", behavioural / "lna.sp"], vdd)
-    run_all(list(model_jobs.values()))
+    model_runs = list(model_jobs.values())
+    kept_text = committed_set(corner)
+    if kept_text is not None:
+        (kept / f"lna_{corner}.mod").write_text(kept_text)
+        (kept / "lna.sp").write_text(model_wrapper(pins, f"lna_{corner}"))
+        model_runs.append(decks(kept, [header, kept / f"lna_{corner}.mod", kept / "lna.sp"], vdd)["ac"])
+    run_all(model_runs)
     model, model_tones, model_outputs, model_wake = read_runs(behavioural)
     model_gains = comp_gains(model_outputs)
+    kept_model = read_ac(kept) if kept_text is not None else None
 
     return figures(transistors, bench, tones, gains, outputs, wake_s, pull_figures,
-                   model, model_tones, model_gains, model_outputs, model_wake, parameters, misses), text
+                   model, model_tones, model_gains, model_outputs, model_wake, parameters, misses,
+                   kept_model), text
 
 
 def figures(transistors, bench, tones, gains, outputs, wake_s, pull_figures,
-            model, model_tones, model_gains, model_outputs, model_wake, p, misses):
+            model, model_tones, model_gains, model_outputs, model_wake, p, misses, kept=None):
+    """The figures of one corner. kept is the committed set's ac run, whose S21 at 5.25 GHz
+    gives s21_err_db, the model_s21 row's figure; with None that figure is left out."""
     freq = transistors["freq"]
     s21_t = 20 * np.log10(abs(at_f0(freq, transistors["s21"])))
     s21_m = 20 * np.log10(abs(at_f0(freq, model["s21"])))
@@ -1202,7 +1238,7 @@ def figures(transistors, bench, tones, gains, outputs, wake_s, pull_figures,
         "twake_ns": p["twake"] * 1e9,
         "zin_fit_miss_pct": 100 * misses["zin_miss"], "zout_fit_miss_pct": 100 * misses["zout_miss"],
         "comp_fit_miss_db": misses["gain_miss_db"], "s11_fit_miss": misses["s11_miss"],
-        "s21_extracted_db": s21_t, "s21_db": s21_m, "s21_err_db": abs(s21_m - s21_t),
+        "s21_extracted_db": s21_t, "s21_db": s21_m, "s21_fit_err_db": abs(s21_m - s21_t),
         "s21_band_err_db": band_error_db(transistors["s21"], model["s21"]),
         "phase_err_deg": phase_error_deg(transistors["s21"], model["s21"]),
         "s11_extracted_db": float(20 * np.log10(np.max(np.abs(s11(transistors["y_in"]))))),
@@ -1214,6 +1250,9 @@ def figures(transistors, bench, tones, gains, outputs, wake_s, pull_figures,
     for r in NOISE_SOURCES_OHM:
         result[f"nf_{r:g}ohm_extracted_db"] = transistors["nf"][r]
         result[f"nf_{r:g}ohm_db"] = model["nf"][r]
+    if kept is not None:
+        result["s21_committed_db"] = float(20 * np.log10(abs(at_f0(kept["freq"], kept["s21"]))))
+        result["s21_err_db"] = s21_error_db(freq, transistors["s21"], kept["s21"])
     result.update({
         "nf_extracted_db": transistors["nf"][R0_OHM], "nf_db": model["nf"][R0_OHM],
         "nf_err_db": float(max(nf_errors)),
@@ -1312,8 +1351,13 @@ def main(argv=None):
             print(f"error: {name} is not finite", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
-    # the fresh fit against the committed set: a missing set fails
+    # the fresh fit against the committed set: a missing set fails, and leaves the
+    # model_s21 and model_params rows with no figure
     committed = MODEL_FOLDER / f"lna_{corner}.mod"
+    if "s21_err_db" not in result:
+        print(f"error: no committed model/{committed.name}, so the model's S21 at this corner is not held "
+              "(make model writes the set)", file=sys.stderr)
+        return 1
     try:
         drift, name = parameter_drift(parse_parameters(text, "the fresh fit"), read_parameter_file(committed))
     except MeasurementError as error:

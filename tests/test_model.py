@@ -130,6 +130,24 @@ def test_phase_error_of_known_lag():
         model.phase_error_deg(reference, reference[:4])
 
 
+# the model_s21 row's figure: the magnitudes at 5.25 GHz in dB, in either order
+def test_s21_error_of_known_ratio_both_orders():
+    reference = np.full(SWEEP.size, 10.0 + 0j)
+    reference[10] = 5.0 * np.exp(1j * 0.3)
+    other = np.full(SWEEP.size, 10.0 + 0j)
+    other[10] = 2.5 * np.exp(-1j * 2.0)
+    assert model.s21_error_db(SWEEP, reference, other) == pytest.approx(20 * math.log10(2))
+    assert model.s21_error_db(SWEEP, other, reference) == pytest.approx(20 * math.log10(2))
+    assert model.s21_error_db(SWEEP, reference, reference * 1.1) == pytest.approx(20 * math.log10(1.1))
+    zero = other.copy()
+    zero[10] = 0
+    for broken in (zero, np.full(SWEEP.size, np.nan + 0j)):
+        with pytest.raises(MeasurementError):
+            model.s21_error_db(SWEEP, reference, broken)
+    with pytest.raises(MeasurementError):
+        model.s21_error_db(SWEEP[:5], reference[:5], other[:5])
+
+
 def test_s11_of_matched_and_open():
     assert abs(model.s11(1 / 50)) == pytest.approx(0.0, abs=1e-12)
     assert model.s11(1 / 150) == pytest.approx(0.5)
@@ -374,6 +392,37 @@ def test_parameter_file_garbled_fails(tmp_path, change):
         model.read_parameter_file(path)
     with pytest.raises(MeasurementError):
         model.read_parameter_file(tmp_path / "absent.mod")
+
+
+def test_committed_set_missing_garbled_or_misnamed(tmp_path):
+    assert model.committed_set("tt", tmp_path) is None
+    text = model.parameter_file(KNOWN, "tt")
+    (tmp_path / "lna_tt.mod").write_text(text)
+    assert model.committed_set("tt", tmp_path) == text
+    (tmp_path / "lna_ss_hot.mod").write_text(text)
+    with pytest.raises(MeasurementError):
+        model.committed_set("ss_hot", tmp_path)
+    (tmp_path / "lna_tt.mod").write_text(text.replace("+ rt=", "+ rt=x"))
+    with pytest.raises(MeasurementError):
+        model.committed_set("tt", tmp_path)
+
+
+# with no committed set the command prints no model_s21 figure and fails; with one
+# it prints the figure and the drift
+def test_command_without_committed_set_fails_the_s21_row(tmp_path, monkeypatch, capsys):
+    fresh = model.parameter_file(KNOWN, "tt")
+    printed = {"s21_db": 14.8, "s21_fit_err_db": 0.0, "s11_err": 0.001}
+    monkeypatch.setattr(model, "MODEL_FOLDER", tmp_path)
+    monkeypatch.setattr(model, "measure", lambda work, corner: (dict(printed), fresh))
+    assert model.main(["--work", str(tmp_path), "--corner", "tt"]) == 1
+    out, err = capsys.readouterr()
+    assert "s21_db = 14.8" in out and "s21_err_db" not in out and "params_drift_pct" not in out
+    assert "no committed model/lna_tt.mod" in err
+    (tmp_path / "lna_tt.mod").write_text(fresh)
+    monkeypatch.setattr(model, "measure", lambda work, corner: (dict(printed, s21_err_db=0.02), fresh))
+    assert model.main(["--work", str(tmp_path), "--corner", "tt"]) == 0
+    out, _ = capsys.readouterr()
+    assert "s21_err_db = 0.02" in out and "params_drift_pct = 0" in out
 
 
 def test_committed_parameter_files_read():
