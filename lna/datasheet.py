@@ -42,6 +42,12 @@ README = "README.md"
 PLOTS = "doc"
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+# the nine other crossings of the specification's supply and temperature ranges with
+# each process, passives paired as at the sign-off corners: each has a committed
+# model set (make model_sets), and the model bench runs there from this configuration
+SETS_CONFIG = "benches/crossings.toml"
+SET_CORNERS = ("ss_cold_hv", "ss_hot_hv", "ff_cold_lv", "ff_hot_lv", "ff_hot_hv",
+               "tt_cold_lv", "tt_cold_hv", "tt_hot_lv", "tt_hot_hv")
 LONG_CORNERS = ("tt", "ss_cold", "ff_cold")
 IREF_CORNERS = ("ss_hot_iref160", "ss_hot_iref240")
 IREF_NOMINAL_CORNER = "ss_hot"
@@ -113,6 +119,7 @@ def runs(benches_available):
         "budget": Run("budget", SIGNOFF_CONFIG, ("budget",), CORNERS, schematic=True),
         "esd": Run("esd", CONFIG, ("esd",), (ESD_CORNER,)),
         "padcap": Run("padcap", CONFIG, ("padcap",), CORNERS),
+        "model_sets": Run("model_sets", SETS_CONFIG, ("model",), SET_CORNERS),
     }
 
 
@@ -137,6 +144,20 @@ def execute(run):
     recorded = json.loads(times.read_text()) if times.is_file() else {}
     recorded[run.name] = round(run.seconds)
     times.write_text(json.dumps(recorded, indent=1) + "\n")
+
+
+def corners_of(config_path):
+    """{name: corner table} of a configuration and of the files it includes; a name twice fails."""
+    config = tomllib.loads((ROOT / config_path).read_text())
+    included = config.get("include", [])
+    corners = {}
+    for path in [included] if isinstance(included, str) else included:
+        corners.update(corners_of(path))
+    for corner in config.get("corner", []):
+        if corner["name"] in corners:
+            raise MeasurementError(f"{config_path}: corner {corner['name']} twice")
+        corners[corner["name"]] = corner
+    return corners
 
 
 def benches_of(config_path):
@@ -759,8 +780,10 @@ MODEL_PARAMETERS = [
 
 MODEL_FIGURES = [
     # (figure, shown as, digits)
-    ("s21_extracted_db", "S21 at 5.25 GHz, transistors (dB)", 2), ("s21_db", "S21 at 5.25 GHz, model (dB)", 2),
-    ("s21_err_db", "model_s21: S21 error at 5.25 GHz (dB, at most 0.5)", 4),
+    ("s21_extracted_db", "S21 at 5.25 GHz, transistors (dB)", 2),
+    ("s21_db", "S21 at 5.25 GHz, model, fresh fit (dB)", 2),
+    ("s21_committed_db", "S21 at 5.25 GHz, model, committed set (dB)", 2),
+    ("s21_err_db", "model_s21: S21 error at 5.25 GHz, committed set (dB, at most 0.5)", 4),
     ("s21_band_err_db", "S21 error over the band (dB)", 3),
     ("phase_err_deg", "model_phase_err: S21 phase error over the band (deg, at most 10)", 2),
     ("s11_err", "model_s11_err: S11 error over the band (at most 0.05)", 4),
@@ -803,7 +826,40 @@ def model_text(run, benches_available):
     return (table + "\n\n" + markdown(["Figure"] + list(CORNERS), rows) + "\n\n" + run_line(run, ["model"], CORNERS)
             + " The model bench includes the pad's own extraction (build/pex/lna_pad.spice, layout/pad_extract.py)."
             " Parameters: the fresh fit of each run (lna_CORNER.mod in its run folder), which the"
-            " model_params row holds to the committed model/lna_CORNER.mod.")
+            " model_params row holds to the committed model/lna_CORNER.mod; the model_s21 row is the"
+            " committed set's own run.")
+
+
+def model_sets_text(corner_run, sets_run, limits):
+    """The committed set's S21 error and the fresh fit's drift from it at each corner that has a
+    set: the sign-off corners from the corner run, the others from the run of SETS_CONFIG. A corner
+    without both figures, or with a command.log that values.csv contradicts, fails."""
+    described = corners_of(SETS_CONFIG)
+    rows = []
+    for run, corners in ((corner_run, CORNERS), (sets_run, SET_CORNERS)):
+        values = run.values()
+        error = corner_figures(values, "model_s21", corners)
+        drift = corner_figures(values, "model_params", corners)
+        for corner in corners:
+            printed = read_printed(run.bench_dir("model", corner) / "command.log")
+            if abs(printed["s21_err_db"] - error[corner]) > 1e-6:
+                raise MeasurementError(f"model at {corner}: S21 error in command.log and values.csv differ")
+            if corner not in described:
+                raise MeasurementError(f"{SETS_CONFIG}: no corner {corner}")
+            where = described[corner]
+            rows.append([corner, where["process"], where.get("res", "typical"), f"{where['vdd']:g}",
+                         f"{where['temp']:g}", f"{printed['s21_extracted_db']:.2f}",
+                         f"{printed['s21_committed_db']:.2f}", number(error[corner], "model_s21"),
+                         number(drift[corner], "model_params"), run.name])
+    header = ["Corner", "Transistors", "Passives", "Supply (V)", "Temperature (C)", "S21, transistors (dB)",
+              "S21, committed set (dB)", f"model_s21 (dB), {bound_text(limits['model_s21'])}",
+              f"model_params (%), {bound_text(limits['model_params'])}", "Run"]
+    missed = [line for line in sets_run.missed if line.startswith("row model")]
+    held = ("Every model row is met at each of the nine corners in the run model_sets."
+            if not missed else "In the run model_sets: " + "; ".join(missed) + ".")
+    return "\n\n".join([markdown(header, rows), held,
+                         "corners: " + run_line(corner_run, ["model"], CORNERS),
+                         "model_sets: " + run_line(sets_run, ["model"], SET_CORNERS)])
 
 
 def model_parameters(path):
@@ -1027,6 +1083,7 @@ def build(run_benches=True):
         "pad_layout": pad_layout_text(pad_report, shown_pad),
         "currents": currents_text(corners),
         "model": model_text(corners, available),
+        "model_sets": model_sets_text(corners, plan["model_sets"], limits),
         "pending": pending_text(),
     }
     tables["runs"] = runs_text(list(plan.values()), [(shown_core, "core"), (shown_pad, "pad")])

@@ -534,3 +534,77 @@ def test_electrical_table_esd_rows_missing_fail(tmp_path, monkeypatch):
     limits = {**ELECTRICAL_LIMITS, "esd_vgs": {**ELECTRICAL_LIMITS["esd_vgs"], "corners": ["tt", "ss_hot"]}}
     with pytest.raises(MeasurementError, match="no corner ss_hot"):
         datasheet.electrical_table(corners, mismatch, limits, ["sparams", "esd"], others=(esd,))
+
+
+# ---- the model's sets at every corner ---------------------------------------------
+
+# the thirteen corners with a set are every crossing of the supply and temperature
+# ranges with each process, passives paired with the transistors, and tt at 1.2 V, 27 C
+def test_set_corners_are_every_crossing():
+    described = datasheet.corners_of(datasheet.SETS_CONFIG)
+    corners = datasheet.CORNERS + datasheet.SET_CORNERS
+    assert len(set(corners)) == 13
+    pairs = {"tt": None, "ss": "wcs", "ff": "bcs"}
+    seen = set()
+    for name in corners:
+        corner = described[name]
+        assert corner.get("res") == corner.get("cap") == pairs[corner["process"]], name
+        seen.add((corner["process"], corner["vdd"], corner["temp"]))
+    assert seen == {(process, vdd, temp) for process in pairs for vdd in (1.08, 1.32) for temp in (-40, 85)} \
+        | {("tt", 1.2, 27)}
+    makefile = (datasheet.ROOT / "Makefile").read_text()
+    assert f"MODEL_CROSSINGS = {' '.join(datasheet.SET_CORNERS)}\n" in makefile
+
+
+def model_sets_runs(tmp_path, monkeypatch, sets_values=None, sets_s21_err=0.0102):
+    described = datasheet.corners_of(datasheet.SETS_CONFIG)
+    monkeypatch.setattr(datasheet, "corners_of", lambda path: described)
+    monkeypatch.setattr(datasheet, "run_line", lambda run, benches, corners: f"run {run.name}")
+    values = "".join(f"model_s21,{c},{0.001 * n:g},dB,configured\nmodel_params,{c},0,%,configured\n"
+                     for n, c in enumerate(datasheet.CORNERS))
+    corner_run = fake_run(tmp_path, monkeypatch, "corners", ["model"], datasheet.CORNERS, values)
+    if sets_values is None:
+        sets_values = "".join(f"model_s21,{c},{sets_s21_err if c == 'tt_hot_lv' else 0.0003:g},dB,configured\n"
+                              f"model_params,{c},{0.5 if c == 'ff_hot_lv' else 0:g},%,configured\n"
+                              for c in datasheet.SET_CORNERS)
+    sets_run = fake_run(tmp_path, monkeypatch, "model_sets", ["model"], datasheet.SET_CORNERS, sets_values)
+    for run, corners in ((corner_run, datasheet.CORNERS), (sets_run, datasheet.SET_CORNERS)):
+        found = {where: value for row, entries in read_values(run.folder / "spec" / "values.csv").items()
+                 if row == "model_s21" for where, value, _ in entries}
+        for corner in corners:
+            (run.bench_dir("model", corner) / "command.log").write_text(
+                f"s21_extracted_db = 14.1\ns21_committed_db = 14.09\nnote: a note\n"
+                f"s21_err_db = {found.get(corner, 9.0):g}\n")
+    return corner_run, sets_run
+
+
+MODEL_LIMITS = {"model_s21": {"max": 0.5, "unit": "dB"}, "model_params": {"max": 1, "unit": "%"}}
+
+
+# one row a corner, the sign-off corners from the corner run and the nine from theirs
+def test_model_sets_table(tmp_path, monkeypatch):
+    corner_run, sets_run = model_sets_runs(tmp_path, monkeypatch)
+    text = datasheet.model_sets_text(corner_run, sets_run, MODEL_LIMITS)
+    rows = table_rows(text)
+    assert list(rows)[1:] == list(datasheet.CORNERS + datasheet.SET_CORNERS)
+    assert rows["Corner"][6:8] == ["model_s21 (dB), at most 0.5 dB", "model_params (%), at most 1 %"]
+    assert rows["ss_cold"] == ["ss", "wcs", "1.08", "-40", "14.10", "14.09", "0.0010", "0.00000", "corners"]
+    assert rows["tt_hot_lv"] == ["tt", "typical", "1.08", "85", "14.10", "14.09", "0.0102", "0.00000", "model_sets"]
+    assert rows["ff_hot_lv"][1:4] == ["bcs", "1.08", "85"] and rows["ff_hot_lv"][7] == "0.50000"
+    assert "Every model row is met at each of the nine corners" in text
+    sets_run.missed = ["row model_s21, missed: 0.77 at tt_hot_lv"]
+    assert "row model_s21, missed: 0.77 at tt_hot_lv" in datasheet.model_sets_text(corner_run, sets_run, MODEL_LIMITS)
+
+
+# a corner with no figure, or a log that values.csv contradicts, fails
+def test_model_sets_table_missing_or_apart_fails(tmp_path, monkeypatch):
+    values = "".join(f"model_s21,{c},0.0003,dB,configured\nmodel_params,{c},0,%,configured\n"
+                     for c in datasheet.SET_CORNERS if c != "tt_cold_hv")
+    corner_run, sets_run = model_sets_runs(tmp_path / "a", monkeypatch, values)
+    with pytest.raises(MeasurementError, match="no figure at tt_cold_hv"):
+        datasheet.model_sets_text(corner_run, sets_run, MODEL_LIMITS)
+    corner_run, sets_run = model_sets_runs(tmp_path / "b", monkeypatch)
+    (sets_run.bench_dir("model", "ss_hot_hv") / "command.log").write_text(
+        "s21_extracted_db = 14.1\ns21_committed_db = 14.09\ns21_err_db = 0.2\n")
+    with pytest.raises(MeasurementError, match="ss_hot_hv"):
+        datasheet.model_sets_text(corner_run, sets_run, MODEL_LIMITS)
