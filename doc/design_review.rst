@@ -386,8 +386,9 @@ draws.
 ----------------------------------------------------
 
 The following table holds the findings on the behavioural model (D3 to D7 of the review of the
-drawn core, A4 of the review of revision 3), fixed by the rebuilt model and its bench. Each row
-names the rows of signoff/lna.toml that CI judges at the four corners on the extracted amplifier.
+drawn core, A4 of the review of revision 3, M1 on its parameter sets), fixed by the rebuilt model
+and its bench. Each row names the rows of signoff/lna.toml that CI judges at the four corners on
+the extracted amplifier, or the run outside CI that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -450,6 +451,11 @@ names the rows of signoff/lna.toml that CI judges at the four corners on the ext
      - Two terms, a3 for the intercept and a5 for the compression, under one bounding knee (a
        saturating function with a free knee).
      - model_iip3_err and model_p1db_err, as for D3.
+   * - M1
+     - Model sets at four of the thirteen corners; model_s21 held nowhere else.
+     - minor
+     - Sets at all thirteen; model_s21 reads the committed set.
+     - ``make model_corners``; datasheet, section 13.3.
 
 The integrator's views: Touchstone files with the two-port noise block at the four corners
 (``make sparams``; tests/test_touchstone.py reads one back with scikit-rf) and the LEF abstracts

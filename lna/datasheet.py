@@ -857,9 +857,9 @@ def model_sets_text(corner_run, sets_run, limits):
     missed = [line for line in sets_run.missed if line.startswith("row model")]
     held = ("Every model row is met at each of the nine corners in the run model_sets."
             if not missed else "In the run model_sets: " + "; ".join(missed) + ".")
-    return "\n\n".join([markdown(header, rows), held,
-                         "corners: " + run_line(corner_run, ["model"], CORNERS),
-                         "model_sets: " + run_line(sets_run, ["model"], SET_CORNERS)])
+    return "\n\n".join([markdown(header, rows), held] +
+                       [run_line(run, ["model"], corners).replace("Run:", f"Run {run.name}:", 1)
+                        for run, corners in ((corner_run, CORNERS), (sets_run, SET_CORNERS))])
 
 
 def model_parameters(path):

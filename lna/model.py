@@ -1361,7 +1361,7 @@ def main(argv=None):
     committed = MODEL_FOLDER / f"lna_{corner}.mod"
     if "s21_err_db" not in result:
         print(f"error: no committed model/{committed.name}, so the model's S21 at this corner is not held "
-              "(make model writes the set)", file=sys.stderr)
+              "(make model or make model_sets writes the set)", file=sys.stderr)
         return 1
     try:
         drift, name = parameter_drift(parse_parameters(text, "the fresh fit"), read_parameter_file(committed))

@@ -111,16 +111,17 @@ folder under build/datasheet.
 <!-- table runs begin -->
 | Run | Time (s) |
 |---|---|
-| `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` | 1087 |
-| `signoff sim benches/datasheet.toml sparams noise --corner tt --samples 10 -j 2 --out build/datasheet/mismatch` | 84 |
-| `signoff sim benches/datasheet.toml p1db_long --corner tt,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet/p1db_long` | 788 |
-| `signoff sim benches/datasheet.toml sparams_iref --corner ss_hot_iref160,ss_hot_iref240 --samples 0 -j 2 --out build/datasheet/iref` | 23 |
-| `signoff sim benches/datasheet.toml powerdown --corner ff_hot_hv --samples 0 -j 2 --out build/datasheet/powerdown_hot` | 106 |
+| `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` | 1121 |
+| `signoff sim benches/datasheet.toml sparams noise --corner tt --samples 10 -j 2 --out build/datasheet/mismatch` | 72 |
+| `signoff sim benches/datasheet.toml p1db_long --corner tt,ss_cold,ff_cold --samples 0 -j 2 --out build/datasheet/p1db_long` | 744 |
+| `signoff sim benches/datasheet.toml sparams_iref --corner ss_hot_iref160,ss_hot_iref240 --samples 0 -j 2 --out build/datasheet/iref` | 26 |
+| `signoff sim benches/datasheet.toml powerdown --corner ff_hot_hv --samples 0 -j 2 --out build/datasheet/powerdown_hot` | 130 |
 | `signoff sim signoff/lna.toml budget --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/budget --schematic` | 2 |
-| `signoff sim benches/datasheet.toml esd --corner tt --samples 0 -j 2 --out build/datasheet/esd` | 120 |
+| `signoff sim benches/datasheet.toml esd --corner tt --samples 0 -j 2 --out build/datasheet/esd` | 123 |
 | `signoff sim benches/datasheet.toml padcap --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/padcap` | 5 |
-| `signoff run signoff/lna_core.toml -j 2` | 42 |
-| `signoff run signoff/lna_pad.toml -j 2` | 50 |
+| `signoff sim benches/crossings.toml model --corner ss_cold_hv,ss_hot_hv,ff_cold_lv,ff_hot_lv,ff_hot_hv,tt_cold_lv,tt_cold_hv,tt_hot_lv,tt_hot_hv --samples 0 -j 2 --out build/datasheet/model_sets` | 927 |
+| `signoff run signoff/lna_core.toml` | 41 |
+| `signoff run signoff/lna_pad.toml` | 53 |
 <!-- table runs end -->
 
 The following table gives every row of the sign-off configuration with its limit and its figure
@@ -459,7 +460,7 @@ and its gate bar on vddc. The following table gives the core's sign-off results.
 | S21 row on the extracted core | pass: 13.2048 dB (at least 12) at ss_hot; 4 values from 13.205 to 15.014 |
 | Verdict | PASS |
 
-From build/signoff/lna_core/report.json of `signoff run signoff/lna_core.toml -j 2` (signoff 1.6c).
+From build/signoff/lna_core/report.json of `signoff run signoff/lna_core.toml` (signoff 1.6c).
 <!-- table layout end -->
 
 ![layout of lna_core](lna_core_layout.png)
@@ -477,7 +478,7 @@ following table gives its sign-off results.
 | S21 row with the extracted pad | pass: 13.4132 dB (at least 12) at ss_hot; 4 values from 13.413 to 15.189 |
 | Verdict | PASS |
 
-From build/signoff/lna_pad/report.json of `signoff run signoff/lna_pad.toml -j 2` (signoff 1.6c).
+From build/signoff/lna_pad/report.json of `signoff run signoff/lna_pad.toml` (signoff 1.6c).
 <!-- table pad_layout end -->
 
 ![layout of lna_pad](lna_pad_layout.png)
@@ -569,8 +570,10 @@ sources, the source-pull deck, a two-tone of 55 ns, a compression sweep of 10 le
 0 dBm at 3 ns each in two transients of five levels side by side, and pd falling), fits the parameters, runs the model in the same decks and
 prints both. `make model` writes each corner's set to model/lna_CORNER.mod (generated files,
 committed), and the model_params row holds the fresh fit of every CI run to the committed set
-within 1 %. The first table gives the fitted parameters, the second the model's figures beside
-the transistors', with the project's rows on them.
+within 1 %. The model_s21 row is the committed set's own S21 at 5.25 GHz, run in the same ac
+deck, against the transistors'; at a corner with no committed set it has no figure and fails.
+The first table gives the fitted parameters, the second the model's figures beside the
+transistors', with the project's rows on them.
 
 <!-- table model begin -->
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
@@ -599,8 +602,9 @@ the transistors', with the project's rows on them.
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
 | S21 at 5.25 GHz, transistors (dB) | 14.80 | 14.44 | 13.73 | 15.27 |
-| S21 at 5.25 GHz, model (dB) | 14.80 | 14.44 | 13.73 | 15.27 |
-| model_s21: S21 error at 5.25 GHz (dB, at most 0.5) | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| S21 at 5.25 GHz, model, fresh fit (dB) | 14.80 | 14.44 | 13.73 | 15.27 |
+| S21 at 5.25 GHz, model, committed set (dB) | 14.80 | 14.44 | 13.73 | 15.27 |
+| model_s21: S21 error at 5.25 GHz, committed set (dB, at most 0.5) | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 | S21 error over the band (dB) | 0.017 | 0.015 | 0.016 | 0.018 |
 | model_phase_err: S21 phase error over the band (deg, at most 10) | 0.21 | 0.23 | 0.30 | 0.09 |
 | model_s11_err: S11 error over the band (at most 0.05) | 0.0008 | 0.0006 | 0.0008 | 0.0008 |
@@ -622,10 +626,48 @@ the transistors', with the project's rows on them.
 | Same, model (ns) | 191 | 233 | 227 | 158 |
 | model_params: fresh fit against model/lna_CORNER.mod (%, at most 1) | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 
-Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 117 transistor fingers on the kit's RF device model (rfmode=1). The model bench includes the pad's own extraction (build/pex/lna_pad.spice, layout/pad_extract.py). Parameters: the fresh fit of each run (lna_CORNER.mod in its run folder), which the model_params row holds to the committed model/lna_CORNER.mod.
+Run: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 117 transistor fingers on the kit's RF device model (rfmode=1). The model bench includes the pad's own extraction (build/pex/lna_pad.spice, layout/pad_extract.py). Parameters: the fresh fit of each run (lna_CORNER.mod in its run folder), which the model_params row holds to the committed model/lna_CORNER.mod; the model_s21 row is the committed set's own run.
 <!-- table model end -->
 
-### 13.3 Range of validity
+### 13.3 Parameter sets at every corner
+
+A set is committed at each of the thirteen corners of the specification's ranges: tt at 1.2 V
+and 27 C, and every crossing of 1.08 and 1.32 V with -40 and 85 C for typical, slow and fast
+transistors, with the passives at wcs for slow and bcs for fast ones. The four sign-off corners'
+sets come from `make model` and run in CI; the nine others' from `make model_sets`, from the
+corners of benches/crossings.toml, outside CI, where `make model_corners` judges every model
+row against them. The table gives the committed set's S21 error at 5.25 GHz (model_s21) and the
+fresh fit's drift from the set (model_params) at each corner. Each set equals its run's fresh
+fit, whose transconductance puts S21 at 5.25 GHz on the transistors', so model_s21 shows that the
+committed set is the one fitted there; S21 over the band, its phase and S11 are the independent
+checks among the model rows. The crossings of passives against transistors (ss_hot_bcs,
+ff_cold_wcs) have no set.
+
+<!-- table model_sets begin -->
+| Corner | Transistors | Passives | Supply (V) | Temperature (C) | S21, transistors (dB) | S21, committed set (dB) | model_s21 (dB), at most 0.5 dB | model_params (%), at most 1 % | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | typical | 1.2 | 27 | 14.80 | 14.80 | 0.0000 | 0.00000 | corners |
+| ss_cold | ss | wcs | 1.08 | -40 | 14.44 | 14.44 | 0.0000 | 0.00000 | corners |
+| ss_hot | ss | wcs | 1.08 | 85 | 13.73 | 13.73 | 0.0000 | 0.00000 | corners |
+| ff_cold | ff | bcs | 1.32 | -40 | 15.27 | 15.27 | 0.0000 | 0.00000 | corners |
+| ss_cold_hv | ss | wcs | 1.32 | -40 | 15.25 | 15.25 | 0.0000 | 0.00000 | model_sets |
+| ss_hot_hv | ss | wcs | 1.32 | 85 | 14.54 | 14.54 | 0.0000 | 0.00000 | model_sets |
+| ff_cold_lv | ff | bcs | 1.08 | -40 | 14.72 | 14.72 | 0.0000 | 0.00000 | model_sets |
+| ff_hot_lv | ff | bcs | 1.08 | 85 | 14.11 | 14.11 | 0.0000 | 0.00000 | model_sets |
+| ff_hot_hv | ff | bcs | 1.32 | 85 | 14.68 | 14.68 | 0.0000 | 0.00000 | model_sets |
+| tt_cold_lv | tt | typical | 1.08 | -40 | 14.63 | 14.63 | 0.0000 | 0.00000 | model_sets |
+| tt_cold_hv | tt | typical | 1.32 | -40 | 15.29 | 15.29 | 0.0000 | 0.00000 | model_sets |
+| tt_hot_lv | tt | typical | 1.08 | 85 | 14.00 | 14.00 | 0.0000 | 0.00000 | model_sets |
+| tt_hot_hv | tt | typical | 1.32 | 85 | 14.67 | 14.67 | 0.0000 | 0.00000 | model_sets |
+
+Every model row is met at each of the nine corners in the run model_sets.
+
+Run corners: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 117 transistor fingers on the kit's RF device model (rfmode=1).
+
+Run model_sets: `signoff sim benches/crossings.toml model --corner ss_cold_hv,ss_hot_hv,ff_cold_lv,ff_hot_lv,ff_hot_hv,tt_cold_lv,tt_cold_hv,tt_hot_lv,tt_hot_hv --samples 0 -j 2 --out build/datasheet/model_sets` (model at ss_cold_hv, ss_hot_hv, ff_cold_lv, ff_hot_lv, ff_hot_hv, tt_cold_lv, tt_cold_hv, tt_hot_lv, tt_hot_hv), extracted core (Magic, capacitance), 117 transistor fingers on the kit's RF device model (rfmode=1).
+<!-- table model_sets end -->
+
+### 13.4 Range of validity
 
 The model's S21 stays within 1 dB of the transistors' over the band that the table gives at each
 corner (model_valid_low and model_valid_high; the bench sweeps 1 to 20 GHz), and the model is
@@ -638,12 +680,14 @@ input impedance with pd high is the one with pd low; it has no reverse transfer 
 rejection, and its wake-up is first order. It assumes the supply on: its gain and current do not
 follow the level of vdd, which sets only pd's threshold.
 
-### 13.4 Use
+### 13.5 Use
 
 model/example.sp runs the model at tt with ngspice and OpenVAF alone and prints the supply
 current, S21, S11 and NF at 5.25 GHz (`make example`, run in CI, which checks the printed
-figures against the model's equations within 0.05 dB). For another corner, include
-model/lna_CORNER.mod and name lna_CORNER on the instance (`nlna rfin rfout vdd vss pd lna_tt`).
+figures against the model's equations within 0.05 dB). For another of the thirteen corners of
+section 13.3, include model/lna_CORNER.mod and name lna_CORNER on the instance (`nlna rfin rfout
+vdd vss pd lna_ss_hot_hv`). A corner outside them has no set, and the model does not
+interpolate between sets.
 
 ## 14. Views for the integrator
 

@@ -221,11 +221,12 @@ other than tt, apart from the crossings of section 1.
 
 The model bench was run at the four crossings of section 1 (`signoff sim benches/crossings.toml
 model --corner ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs --samples 0 -j 4 --out
-build/crossings_model`, extracted amplifier, 4.0 minutes for the four side by side). It fits
-the model afresh at each crossing and compares it with the transistors there; no parameter file
-is committed for a crossing, so each run ends with the error that model/lna_CROSSING.mod is
-missing, after printing its figures, and the model_params and model_gain rows read "not
-measured" there. Every other model row is met at each crossing.
+build/crossings_model`, extracted amplifier, 4.0 minutes for the four side by side), before
+any set was committed there. The table gives the figures that each run printed for its fresh
+fit; each run then ended with the error that model/lna_CROSSING.mod was missing, which fails
+every model row there. Of these, ss_cold_hv and ff_hot_lv now have committed sets, judged with
+the seven other corners of the specification's ranges in the datasheet (section 13.3); the
+crossings of passives against transistors, ss_hot_bcs and ff_cold_wcs, have none.
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|
