@@ -99,7 +99,7 @@ esd: $(COILS) layout
 # fails where a committed set differs from its fresh fit or is missing, so its
 # exit is not what decides here: each corner's fresh set must have been written.
 # make model_sets does the same at the nine other corners of the specification's
-# ranges, from benches/crossings.toml (outside CI, 9 minutes)
+# ranges, from benches/crossings.toml (outside CI, 12 minutes on 8 cores)
 MODEL_CORNERS = tt ss_cold ss_hot ff_cold
 MODEL_CROSSINGS = ss_cold_hv ss_hot_hv ff_cold_lv ff_hot_lv ff_hot_hv tt_cold_lv tt_cold_hv tt_hot_lv tt_hot_hv
 # $(call fit_sets,CONFIG,CORNERS,OUT)
@@ -119,7 +119,7 @@ model_sets: $(COILS) layout
 	$(call fit_sets,benches/crossings.toml,$(MODEL_CROSSINGS),build/model_sets)
 
 # every model row, model_s21 among them, at those nine corners against their
-# committed sets (outside CI, 9 minutes): fails while a corner has no set
+# committed sets (outside CI, 13 minutes on 8 cores): fails while a corner has no set
 model_corners: $(COILS) layout
 	signoff sim benches/crossings.toml model --corner $(subst $(space),$(COMMA),$(MODEL_CROSSINGS)) \
 	    --samples 0 -j 2 --out build/model_corners > build/model_corners.log 2>&1; \

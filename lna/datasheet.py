@@ -22,7 +22,7 @@ import numpy as np
 from lna import esd, noise, p1db, p1db_long, powerdown, sparams
 from lna.coils import COILS, PiCoil
 from lna.data import MeasurementError, read_wrdata
-from lna.results import load_limits, read_values
+from lna.results import load_limits, meets, read_values
 from lna.rf import BAND_HZ, F0_HZ
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -832,8 +832,9 @@ def model_text(run, benches_available):
 
 def model_sets_text(corner_run, sets_run, limits):
     """The committed set's S21 error and the fresh fit's drift from it at each corner that has a
-    set: the sign-off corners from the corner run, the others from the run of SETS_CONFIG. A corner
-    without both figures, or with a command.log that values.csv contradicts, fails."""
+    set: the sign-off corners from the corner run, the others from the run of SETS_CONFIG, and each
+    binding model row that the latter's values.csv misses at its corners. A corner without a figure
+    of a model row, or with a command.log that values.csv contradicts, fails."""
     described = corners_of(SETS_CONFIG)
     rows = []
     for run, corners in ((corner_run, CORNERS), (sets_run, SET_CORNERS)):
@@ -854,9 +855,16 @@ def model_sets_text(corner_run, sets_run, limits):
     header = ["Corner", "Transistors", "Passives", "Supply (V)", "Temperature (C)", "S21, transistors (dB)",
               "S21, committed set (dB)", f"model_s21 (dB), {bound_text(limits['model_s21'])}",
               f"model_params (%), {bound_text(limits['model_params'])}", "Run"]
-    missed = [line for line in sets_run.missed if line.startswith("row model")]
-    held = ("Every model row is met at each of the nine corners in the run model_sets."
-            if not missed else "In the run model_sets: " + "; ".join(missed) + ".")
+    sets_values = sets_run.values()
+    missed = []
+    for name, spec in limits.items():
+        if not spec["figure"].startswith("model.") or spec.get("stretch"):
+            continue
+        for corner, value in corner_figures(sets_values, name, SET_CORNERS).items():
+            if not meets(value, spec):
+                missed.append(f"{name} {value:.4g} at {corner} ({bound_text(spec)})")
+    held = (f"Every binding model row is met at each of the nine corners in the run {sets_run.name}."
+            if not missed else f"Missed in the run {sets_run.name}: " + "; ".join(missed) + ".")
     return "\n\n".join([markdown(header, rows), held] +
                        [run_line(run, ["model"], corners).replace("Run:", f"Run {run.name}:", 1)
                         for run, corners in ((corner_run, CORNERS), (sets_run, SET_CORNERS))])

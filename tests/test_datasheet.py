@@ -578,7 +578,10 @@ def model_sets_runs(tmp_path, monkeypatch, sets_values=None, sets_s21_err=0.0102
     return corner_run, sets_run
 
 
-MODEL_LIMITS = {"model_s21": {"max": 0.5, "unit": "dB"}, "model_params": {"max": 1, "unit": "%"}}
+MODEL_LIMITS = {"model_s21": {"figure": "model.s21_err_db", "max": 0.5, "unit": "dB"},
+                "model_params": {"figure": "model.params_drift_pct", "max": 1, "unit": "%"},
+                "iip3": {"figure": "model.iip3_dbm", "min": -10, "unit": "dBm", "stretch": True},
+                "s21": {"figure": "sparams.s21_min_db", "min": 12, "unit": "dB"}}
 
 
 # one row a corner, the sign-off corners from the corner run and the nine from theirs
@@ -591,9 +594,15 @@ def test_model_sets_table(tmp_path, monkeypatch):
     assert rows["ss_cold"] == ["ss", "wcs", "1.08", "-40", "14.10", "14.09", "0.0010", "0.00000", "corners"]
     assert rows["tt_hot_lv"] == ["tt", "typical", "1.08", "85", "14.10", "14.09", "0.0102", "0.00000", "model_sets"]
     assert rows["ff_hot_lv"][1:4] == ["bcs", "1.08", "85"] and rows["ff_hot_lv"][7] == "0.50000"
-    assert "Every model row is met at each of the nine corners" in text
-    sets_run.missed = ["row model_s21, missed: 0.77 at tt_hot_lv"]
-    assert "row model_s21, missed: 0.77 at tt_hot_lv" in datasheet.model_sets_text(corner_run, sets_run, MODEL_LIMITS)
+    assert "Every binding model row is met at each of the nine corners in the run model_sets." in text
+
+
+# a model row missed at one of the nine corners is named from values.csv, a stretch row is not
+def test_model_sets_table_names_a_miss(tmp_path, monkeypatch):
+    corner_run, sets_run = model_sets_runs(tmp_path, monkeypatch, sets_s21_err=0.77)
+    text = datasheet.model_sets_text(corner_run, sets_run, MODEL_LIMITS)
+    assert "Missed in the run model_sets: model_s21 0.77 at tt_hot_lv (at most 0.5 dB)." in text
+    assert "Every binding" not in text and "iip3" not in text
 
 
 # a corner with no figure, or a log that values.csv contradicts, fails

@@ -660,7 +660,7 @@ ff_cold_wcs) have no set.
 | tt_hot_lv | tt | typical | 1.08 | 85 | 14.00 | 14.00 | 0.0000 | 0.00000 | model_sets |
 | tt_hot_hv | tt | typical | 1.32 | 85 | 14.67 | 14.67 | 0.0000 | 0.00000 | model_sets |
 
-Every model row is met at each of the nine corners in the run model_sets.
+Every binding model row is met at each of the nine corners in the run model_sets.
 
 Run corners: `signoff sim benches/datasheet.toml sparams noise p1db function sourcepull powerdown model --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 --out build/datasheet/corners` (model at tt, ss_cold, ss_hot, ff_cold), extracted core (Magic, capacitance), 117 transistor fingers on the kit's RF device model (rfmode=1).
 

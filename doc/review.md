@@ -224,8 +224,8 @@ model --corner ss_cold_hv,ff_hot_lv,ss_hot_bcs,ff_cold_wcs --samples 0 -j 4 --ou
 build/crossings_model`, extracted amplifier, 4.0 minutes for the four side by side), before
 any set was committed there. The table gives the figures that each run printed for its fresh
 fit; each run then ended with the error that model/lna_CROSSING.mod was missing, which fails
-every model row there. Of these, ss_cold_hv and ff_hot_lv now have committed sets, judged with
-the seven other corners of the specification's ranges in the datasheet (section 13.3); the
+every model row there. Of these, ss_cold_hv and ff_hot_lv now have committed sets, judged at
+all thirteen corners of the specification's ranges in the datasheet (section 13.3); the
 crossings of passives against transistors, ss_hot_bcs and ff_cold_wcs, have none.
 
 | Figure | ss_cold_hv | ff_hot_lv | ss_hot_bcs | ff_cold_wcs |
